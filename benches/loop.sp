@@ -1,0 +1,212 @@
+SICARD loop: amplify-state stability with switches and both followers in the loop
+* Loop gain by double injection (voltage, then current) at two breaks:
+* between the inner follower outputs and the feedback switches
+* (differential), and between the CMFB sense node and the error-pair gate
+* (common mode). T = (Tv Ti - 1) / (Tv + Ti + 2).
+
+.include ../circuits/bias.sp
+.include ../circuits/bootstrap_switch.sp
+.include ../circuits/ota.sp
+.include ../circuits/level_shifter.sp
+.include ../circuits/follower_pair.sp
+.include ../circuits/core.sp
+.include ../circuits/mdac.sp
+
+.param period=50n
+.param ph=1
+.param dacon=1
+.param hsumv=0.25
+.param hgatev=1.5
+
+* supplies and references
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vcms vcm_s 0 0.6
+rcm vcm_s vcm 10
+xccm vcm 0 cap_cmim w=115u l=115u
+vrefp refp_s 0 0.85
+rrefp refp_s refp 10
+xcrefp refp 0 cap_cmim w=115u l=115u
+vrefn refn_s 0 0.35
+rrefn refn_s refn 10
+xcrefn refn 0 cap_cmim w=115u l=115u
+
+* input at zero, so D = 0 and both follower outputs sit near 0.6 V
+vinp inp_s 0 0.6
+rinp inp_s inp 25
+vinn inn_s 0 0.6
+rinn inn_s inn 25
+
+* phases: ph = 1 clocks them from the p1 state at t = 0,
+* ph = 0 holds the amplify state
+vp1 p1_s 0 pulse({vdd*ph} 0 23.9n 100p 100p 25.9n {period})
+rp1 p1_s p1 50
+vp1e p1e_s 0 pulse({vdd*ph} 0 23.6n 100p 100p 26.2n {period})
+rp1e p1e_s p1e 50
+vp2 p2_s 0 pulse({vdd*(1-ph)} {vdd} 25n 100p 100p 23.9n {period})
+rp2 p2_s p2 50
+vrdy rdy_s 0 pulse({vdd*(1-ph)} {vdd} 26n 100p 100p 22.9n {period})
+rrdy rdy_s ready 50
+vp1h p1h_s 0 pulse({vddh*ph} 0 23.9n 100p 100p 25.9n {period})
+rp1h p1h_s p1h 50
+vp1hb p1hb_s 0 pulse({vddh*(1-ph)} {vddh} 23.9n 100p 100p 25.9n {period})
+rp1hb p1hb_s p1hb 50
+vp2h p2h_s 0 pulse({vddh*(1-ph)} {vddh} 25n 100p 100p 23.9n {period})
+rp2h p2h_s p2h 50
+
+* DAC lines for D = 0: half units 1 to 3 up, 4 to 6 down, after ready
+vup up_s 0 pulse({vdd*(1-ph)*dacon} {vdd*dacon} 26.3n 100p 100p 22.6n {period})
+rup up_s up 50
+vupb upb_s 0 pulse({vdd-vdd*(1-ph)*dacon} {vdd-vdd*dacon} 26.3n 100p 100p 22.6n {period})
+rupb upb_s upb 50
+voff off 0 0
+von on 0 {vdd}
+
+* blocks
+xbias vdd vddh 0 vcm ibias vsink vgb bias
+xbsp inp gbp p1 vdd 0 bootstrap_switch
+xbsn inn gbn p1 vdd 0 bootstrap_switch
+xmdac inp inn sump sumn fbmp fbmn refp refn vcm_in gbp gbn up up up off off off upb upb upb on on on
++ off off off up up up on on on upb upb upb p1 p1e p2h vdd 0 mdac
+xdut sump sumn fbcp fbcn outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h cms cmg vdd vddh 0 core
+
+* next-stage load: 3 pF behind a closed lv sampling switch
+xswp outp on loadp 0 sg13_lv_nmos w=20u l=0.13u
+xclp loadp 0 cap_cmim w=44.7u l=44.7u
+xswn outn on loadn 0 sg13_lv_nmos w=20u l=0.13u
+xcln loadn 0 cap_cmim w=44.7u l=44.7u
+
+* loop breaks, transparent at dc and in the transient
+vbp fbmp fbcp dc 0 ac 0
+vbn fbmn fbcn dc 0 ac 0
+ibp 0 fbcp dc 0 ac 0
+ibn 0 fbcn dc 0 ac 0
+vbc cmg cms dc 0 ac 0
+ibc 0 cms dc 0 ac 0
+
+* bench dc paths for the nodes that only capacitors hold in p2
+vhsum hsum 0 {hsumv}
+vhgate hgate 0 {hgatev}
+rhsp sump hsum 1G
+rhsn sumn hsum 1G
+rhgp xdut.gatep hgate 1G
+rhgn xdut.gaten hgate 1G
+rhcp xdut.ampp cms 2G
+rhcn xdut.ampn cms 2G
+
+.control
+set num_threads=1
+
+* mid-p2 levels from one clocked cycle
+save v(sump) v(xdut.gatep) v(cms)
+tran 50p 40n
+meas tran tsum find v(sump) at=37n
+meas tran tgate find v(xdut.gatep) at=37n
+meas tran tcms find v(cms) at=37n
+set target_sum = $&tsum
+set target_gate = $&tgate
+set target_cms = $&tcms
+
+* amplify-state operating point. The hold levels are moved once so that it
+* sits on the mid-p2 levels, because the input pair's gate leakage (tens of
+* pA) shifts a summing node by tens of mV through 1 G.
+alterparam ph=0
+alterparam hsumv = $target_sum
+alterparam hgatev = $target_gate
+reset
+op
+let level_sum = 2 * $target_sum - v(sump)
+let level_gate = 2 * $target_gate - v(xdut.gatep)
+set level_sum = $&level_sum
+set level_gate = $&level_gate
+alterparam hsumv = $level_sum
+alterparam hgatev = $level_gate
+reset
+op
+let hsum = v(sump)
+let hgate = v(xdut.gatep)
+let hcms = v(cms)
+let dsum = abs(hsum - $target_sum) * 1000
+let dgate = abs(hgate - $target_gate) * 1000
+let dcms = abs(hcms - $target_cms) * 1000
+echo "held_sum_v = $&hsum"
+echo "held_gate_v = $&hgate"
+echo "held_cmfb_v = $&hcms"
+echo "held_sum_delta_mv = $&dsum"
+echo "held_gate_delta_mv = $&dgate"
+echo "held_cmfb_delta_mv = $&dcms"
+
+* differential loop
+alter @vbp[acmag] = 0.5
+alter @vbn[acmag] = -0.5
+ac dec 40 1k 3g
+let tvd = -(v(fbcp) - v(fbcn)) / (v(fbmp) - v(fbmn))
+set vplot = $curplot
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 0.5
+alter @ibn[acmag] = -0.5
+ac dec 40 1k 3g
+let tid = -(1 + i(vbp) - i(vbn)) / (i(vbp) - i(vbn))
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
+let td = ({$vplot}.tvd * tid - 1) / ({$vplot}.tvd + tid + 2)
+let tdb = db(td)
+let tph = 180 / pi * cph(td)
+meas ac dcgain find tdb at=1k
+meas ac fc when tdb=0 fall=1
+meas ac phc find tph when tdb=0 fall=1
+let pm = 180 - abs(phc - 360 * floor((phc + 180) / 360))
+let fcm = fc / 1e6
+echo "dc_loop_gain_db = $&dcgain"
+echo "crossover_mhz = $&fcm"
+echo "phase_margin_deg = $&pm"
+
+* common-mode loop at the CMFB line. The input pair's common source follows
+* the summing nodes, which follow the outputs through Cf, so a second
+* common-mode path closes inside this one; the margin is read as the angle
+* from -1 where the return ratio crosses unit magnitude.
+alter @vbc[acmag] = 1
+ac dec 40 1k 3g
+let tvc = -v(cms) / v(cmg)
+set vplot = $curplot
+alter @vbc[acmag] = 0
+alter @ibc[acmag] = 1
+ac dec 40 1k 3g
+let tic = -(1 + i(vbc)) / i(vbc)
+alter @ibc[acmag] = 0
+let tc = ({$vplot}.tvc * tic - 1) / ({$vplot}.tvc + tic + 2)
+let tcdb = db(tc)
+let tcph = 180 / pi * cph(tc)
+meas ac fcc when tcdb=0 fall=1
+meas ac phcc find tcph when tcdb=0 fall=1
+let cmpm = 180 - abs(phcc - 360 * floor((phcc + 180) / 360))
+let fccm = fcc / 1e6
+echo "cm_crossover_mhz = $&fccm"
+echo "cm_phase_margin_deg = $&cmpm"
+
+* DAC capacitors floating with the amplifier released: the state that the
+* hold until ready keeps the loop out of
+alterparam dacon=0
+reset
+op
+alter @vbp[acmag] = 0.5
+alter @vbn[acmag] = -0.5
+ac dec 40 1k 3g
+let tvf = -(v(fbcp) - v(fbcn)) / (v(fbmp) - v(fbmn))
+set vplot = $curplot
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 0.5
+alter @ibn[acmag] = -0.5
+ac dec 40 1k 3g
+let tif = -(1 + i(vbp) - i(vbn)) / (i(vbp) - i(vbn))
+let tf = ({$vplot}.tvf * tif - 1) / ({$vplot}.tvf + tif + 2)
+let tfdb = db(tf)
+let tfph = 180 / pi * cph(tf)
+meas ac fcf when tfdb=0 fall=1
+meas ac phcf find tfph when tfdb=0 fall=1
+let fpm = 180 - abs(phcf - 360 * floor((phcf + 180) / 360))
+echo "floating_dac_phase_margin_deg = $&fpm"
+.endc
+.end

@@ -1,0 +1,158 @@
+#!/usr/bin/env tclsh
+# Residue, decisions, common mode and power of the stage transient
+#
+# Reads from the run folder ($SIGNOFF_DIR, or the folder given as the first
+# argument):
+#   stage.dat  ngspice wrdata with wr_singlescale and wr_vecnames: a header
+#              of names, then time and v(outp) v(outn) v(t1)..v(t6) v(inp_s)
+#              v(inn_s) a line
+#   stage.cfg  "key value" lines: period cycles residue_at decision_at
+#              cm_from vref vdd vddh charge_vdd charge_vddh charge_window
+# Cycle k samples the input held during its p1, so vin(k) is read at
+# k*period + residue_at/2; D(k) is the number of t lines above vdd/2 at
+# decision_at, less 3.
+
+set config_keys {period cycles residue_at decision_at cm_from vref vdd vddh
+    charge_vdd charge_vddh charge_window}
+set columns {outp outn t1 t2 t3 t4 t5 t6 inp_s inn_s}
+
+proc fail {message} {
+    puts stderr "stage: $message"
+    exit 1
+}
+
+proc is_number {text} {
+    return [string is double -strict $text]
+}
+
+proc read_config {path} {
+    global config_keys
+    if {[catch {open $path} channel]} { fail "cannot read $path" }
+    set config [dict create]
+    foreach line [split [read $channel] \n] {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[llength $line] != 2 || ![is_number [lindex $line 1]]} {
+            fail "$path: cannot parse '$line'"
+        }
+        dict set config [lindex $line 0] [lindex $line 1]
+    }
+    close $channel
+    foreach key $config_keys {
+        if {![dict exists $config $key]} { fail "$path: no $key" }
+    }
+    return $config
+}
+
+# time column and one list a named column
+proc read_data {path} {
+    global columns
+    if {[catch {open $path} channel]} { fail "cannot read $path" }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set index {}
+    foreach name $columns {
+        set position [lsearch -exact $header "v($name)"]
+        if {$position < 0} { set position [lsearch -exact $header $name] }
+        if {$position < 0} { fail "$path: no column $name" }
+        lappend index $position
+    }
+
+    set data [dict create time {}]
+    foreach name $columns { dict set data $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq ""} continue
+        if {[llength $words] != [llength $header]} { fail "$path:$number: [llength $words] fields" }
+        foreach word $words {
+            if {![is_number $word]} { fail "$path:$number: '$word' is no number" }
+        }
+        dict lappend data time [lindex $words 0]
+        foreach name $columns position $index {
+            dict lappend data $name [lindex $words $position]
+        }
+    }
+    if {[llength [dict get $data time]] < 2} { fail "$path: no record" }
+    return $data
+}
+
+# linear interpolation at one time
+proc value_at {times values t} {
+    set last [expr {[llength $times] - 1}]
+    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
+        fail "time $t lies outside the record"
+    }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    if {$t1 == $t0} { return $v0 }
+    return [expr {$v0 + ([lindex $values $high] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc ideal_code {vin vref} {
+    set code -3
+    foreach j {1 2 3 4 5 6} {
+        if {$vin > (2 * $j - 7) / 8.0 * $vref} { incr code }
+    }
+    return $code
+}
+
+set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+set config [read_config [file join $folder stage.cfg]]
+set data [read_data [file join $folder stage.dat]]
+dict with config {}
+set times [dict get $data time]
+
+proc at {name t} {
+    global data times
+    return [value_at $times [dict get $data $name] $t]
+}
+
+set worst_error 0.0
+set worst_cm 0.0
+set code_errors 0
+for {set k 0} {$k < $cycles} {incr k} {
+    set start [expr {$k * $period}]
+    set vin [expr {[at inp_s [expr {$start + $residue_at / 2}]] - [at inn_s [expr {$start + $residue_at / 2}]]}]
+
+    set code -3
+    foreach line {t1 t2 t3 t4 t5 t6} {
+        if {[at $line [expr {$start + $decision_at}]] > $vdd / 2} { incr code }
+    }
+    if {$code != [ideal_code $vin $vref]} { incr code_errors }
+
+    set t [expr {$start + $residue_at}]
+    set residue [expr {[at outp $t] - [at outn $t]}]
+    set ideal [expr {4 * $vin - $code * $vref}]
+    set error [expr {abs($residue - $ideal)}]
+    if {$error > $worst_error} { set worst_error $error }
+
+    set cm_end [expr {([at outp $t] + [at outn $t]) / 2}]
+    set t_cm [expr {$start + $cm_from}]
+    set cm_start [expr {([at outp $t_cm] + [at outn $t_cm]) / 2}]
+    set cm_step [expr {abs($cm_end - $cm_start)}]
+    if {$cm_step > $worst_cm} { set worst_cm $cm_step }
+
+    puts [format "# cycle %d: vin %+.4f V, D %+d, residue %+.5f V, ideal %+.5f V, error %.3f mV" \
+        [expr {$k + 1}] $vin $code $residue $ideal [expr {$error * 1e3}]]
+}
+
+# supply charge is negative while a rail delivers it
+set power [expr {-($vdd * $charge_vdd + $vddh * $charge_vddh) / $charge_window}]
+if {$power <= 0} { fail "the rails deliver no power ($power W)" }
+
+puts [format "residue_error_mv = %.4f" [expr {$worst_error * 1e3}]]
+puts "code_errors = $code_errors"
+puts [format "cm_settling_error_mv = %.4f" [expr {$worst_cm * 1e3}]]
+puts [format "power_mw = %.4f" [expr {$power * 1e3}]]

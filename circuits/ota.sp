@@ -1,0 +1,98 @@
+* ota: folded-cascode first stage, common-source second stage
+.subckt ota inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h cms cmg vdd vss
+
+* reference branch
+xmref ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u          ; 20 uA in from the bias block, 5 uA/um
+xmnref nbias nbias vss vss sg13_lv_nmos w=8u l=2u         ; 20 uA, 10 uA/um for the sinks
+xmpn nbias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmncd vbnc vbnc vss vss sg13_lv_nmos w=1.6u l=2u            ; weak diode lifts the nmos cascode gate
+xmpncd vbnc ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmpcd vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=1u              ; weak diode for the pmos cascode gate
+xmnpcd vbpc nbias vss vss sg13_lv_nmos w=8u l=2u
+
+* input pair and tail
+xmtail tail ibias vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14   ; 350 uA
+xm1 fold_n inp tail tail sg13_lv_pmos w=80u l=0.18u ng=16   ; 175 uA, gm 2.3 mS
+xm2 fold_p inn tail tail sg13_lv_pmos w=80u l=0.18u ng=16
+
+* folding sinks and cascodes
+xm3 fold_n nbias vss vss sg13_lv_nmos w=140u l=2u ng=28     ; 350 uA, half the tail stays in the cascode
+xm4 fold_p nbias vss vss sg13_lv_nmos w=140u l=2u ng=28
+xm5 out1n vbnc fold_n vss sg13_lv_nmos w=60u l=0.8u ng=12
+xm6 out1p vbnc fold_p vss sg13_lv_nmos w=60u l=0.8u ng=12
+xm7 out1n vbpc top_n vdd sg13_lv_pmos w=80u l=0.6u ng=16
+xm8 out1p vbpc top_p vdd sg13_lv_pmos w=80u l=0.6u ng=16
+xm9 top_n dtop vdd vdd sg13_lv_pmos w=35u l=0.5u ng=7      ; 175 uA, all of it set by the cmfb
+xm10 top_p dtop vdd vdd sg13_lv_pmos w=35u l=0.5u ng=7
+
+* second stage
+xm11 outp out1n vss vss sg13_lv_nmos w=8u l=0.3u ng=2      ; 180 uA
+xm12 outn out1p vss vss sg13_lv_nmos w=8u l=0.3u ng=2
+xm13 outp ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12      ; 180 uA at 5 uA/um
+xm14 outn ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12
+
+* miller compensation
+xcc1 ccp out1n cap_cmim w=23u l=23u                          ; 0.8 pF
+xcc2 ccn out1p cap_cmim w=23u l=23u
+xrz1 ccp outp vss rppd w=1u l=2.3u                           ; 600 ohm, about 1/gm2
+xrz2 ccn outn vss rppd w=1u l=2.3u
+
+* hold until ready
+xnand hold p2 ready vdd vss ota_nand
+xinv release hold vdd vss ota_inv
+xmsh fold_n hold fold_p vss sg13_lv_nmos w=4u l=0.13u        ; folding nodes sit near 0.25 V
+xmsp top_n release top_p vdd sg13_lv_pmos w=8u l=0.13u       ; cascode sources sit near vdd
+* The Miller node holds its difference for about 150 ns against the
+* cascodes alone, so p1 also shorts it through an hv switch on p1h.
+xmso out1n p1h out1p vss sg13_hv_nmos w=1u l=0.45u
+
+* common-mode feedback
+xcsp outp cms cap_cmim w=8u l=8u                             ; 96 fF sense
+xcsn outn cms cap_cmim w=8u l=8u
+xcrp crp_a crp_b cap_cmim w=5.8u l=5.8u                      ; 50 fF refresh
+xcrn crn_a crn_b cap_cmim w=5.8u l=5.8u
+xs1 crp_a p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
+xs2 crp_b p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
+xs3 crn_a p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
+xs4 crn_b p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
+xs5 crp_a p2h outp vss sg13_hv_nmos w=0.6u l=0.45u
+xs6 crp_b p2h cms vss sg13_hv_nmos w=0.6u l=0.45u
+xs7 crn_a p2h outn vss sg13_hv_nmos w=0.6u l=0.45u
+xs8 crn_b p2h cms vss sg13_hv_nmos w=0.6u l=0.45u
+
+* error pair drives the top sources
+* The pair is degenerated so that the cm loop crosses near 60 MHz, well
+* below the pole at dtop, while still covering the whole top current.
+xme1 dtop cmg es1 vss sg13_lv_nmos w=16u l=0.5u
+xme2 dref cmref es2 vss sg13_lv_nmos w=16u l=0.5u
+xre1 es1 etail vss rppd w=1u l=7.7u                          ; 2 k
+xre2 es2 etail vss rppd w=1u l=7.7u
+xmet etail nbias vss vss sg13_lv_nmos w=64u l=2u ng=4       ; 160 uA
+xmd dtop dtop vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2        ; 80 uA mirrors 2.2x, so the pole at dtop sits near 500 MHz
+xmdr dref dref vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+
+* common-mode levels
+xr1 vdd cmref vss rppd w=0.5u l=117u                         ; 61 k, cmref at 0.49 vdd
+xr2 cmref vcm_in vss rppd w=0.5u l=64.6u                     ; 34 k
+xr3 vcm_in vss vss rppd w=0.5u l=48.5u                       ; 25 k, vcm_in at 0.21 vdd
+xccm cmref vss cap_cmim w=18u l=18u                          ; 0.5 pF
+xcvcm vcm_in vss cap_cmim w=26u l=26u                        ; 1 pF
+
+* vamp meets the amplifier outputs through the level-shifter switches in
+* p1, so it gets its own divider to keep cmref and vcm_in quiet
+xr4 vdd vamp vss rppd w=0.5u l=117u
+xr5 vamp vss vss rppd w=0.5u l=113u                          ; 0.49 vdd
+xcvamp vamp vss cap_cmim w=26u l=26u                         ; 1 pF
+.ends ota
+
+.subckt ota_nand y a b vdd vss
+xmp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmn1 y a mid vss sg13_lv_nmos w=1u l=0.13u
+xmn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends ota_nand
+
+.subckt ota_inv y a vdd vss
+xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmn y a vss vss sg13_lv_nmos w=1u l=0.13u
+.ends ota_inv

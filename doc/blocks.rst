@@ -1,0 +1,84 @@
+Blocks and ports
+================
+
+Every block is a hand-written SPICE subcircuit in ``circuits/``, one block a
+file, with its ports in the order below. The core is the drawn block and is
+the signoff cell for the amplifier, the level shifters and the followers.
+
+Levels
+------
+
+===========  =====================================  ===========================
+Net          Level                                  Source
+===========  =====================================  ===========================
+vdd          1.08 / 1.20 / 1.32 V                   bench, ``{vdd}``
+vddh         3.0 / 3.3 / 3.6 V                      bench, ``{vddh}``
+vcm          0.60 V                                 bench, 10 ohm, 20 pF MIM
+refp, refn   0.85 V, 0.35 V (Vref = 0.5 V diff.)    bench, 10 ohm, 20 pF MIM
+inp, inn     0.60 V common mode, +-0.25 V a side    bench, 25 ohm a side
+p1, p1e, p2  0 to vdd, 100 ps edges, 50 ohm         bench
+p1h, p1hb,   0 to vddh, 100 ps edges, 50 ohm        bench
+p2h, p2hb
+===========  =====================================  ===========================
+
+Ports
+-----
+
+==================  ==========================================================================
+Block               Ports
+==================  ==========================================================================
+bias                vdd vddh vss vcm ibias_ota vsink vgb
+ota                 inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h vdd vss
+level_shifter       amp gate vamp vgb p1h p1hb vddh vss
+follower_pair       gate fb out vsink vddh vss
+core                sump sumn fbp fbn outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h
+                    vdd vddh vss
+mdac                inp inn sump sumn fbp fbn refp refn vcm_in gbp gbn up1..up6 upb1..upb6
+                    dn1..dn6 dnb1..dnb6 p1 p1e p2h vdd vss
+bootstrap_switch    in gate p1 vdd vss
+comparator          inp inn gbp gbn refa refb p1 p1e p2 outp outn ready vdd vss (parameter k)
+decoder             t1..t6 ready1..ready6 p2 up1..up6 upb1..upb6 dn1..dn6 dnb1..dnb6 ready
+                    vdd vss
+subadc              inp inn gbp gbn refp refn p1 p1e p2 t1..t6 up1..up6 upb1..upb6 dn1..dn6
+                    dnb1..dnb6 ready vdd vss
+stage               inp inn refp refn vcm p1 p1e p2 p1h p1hb p2h p2hb outp outn t1..t6 vdd vddh
+                    vss
+==================  ==========================================================================
+
+The DAC controls differ from the first plan, which had one up and one down
+line for each of three capacitors. Each DAC capacitor is two half units, and a
+half unit has three states in p2 (floating until ready, then refp or refn), so
+three lines a capacitor cannot say "not yet" and "half and half" at once. We
+give each half unit its own comparator instead. With thermometer outputs,
+half unit j follows comparator j, and capacitor i is the pair of half units i
+and i + 3, so it goes up when both of its comparators are high, down when both
+are low, and half and half otherwise, exactly as before.
+
+==========  ===============================================================
+Line        Meaning
+==========  ===============================================================
+up\ *j*     p2 and ready and t\ *j*: positive half unit j to refp, negative to refn
+dn\ *j*     p2 and ready and not t\ *j*: positive half unit j to refn, negative to refp
+upb, dnb    complements, for the PMOS refp switches
+ready       AND of the six comparators' ready, or the timeout after p2 rises
+==========  ===============================================================
+
+The refp switches are PMOS (gate on upb\ *j* on the positive side, dnb\ *j*
+on the negative side) and the refn switches NMOS (dn\ *j* positive, up\ *j*
+negative). Comparator j has the threshold (2j - 7)/8 of Vref, so t1 is the
+lowest (-5/8) and t6 the highest (+5/8), and D = t1 + ... + t6 - 3.
+
+Bias outputs
+------------
+
+=========  ==================================================================
+Output     What the loads expect
+=========  ==================================================================
+ibias_ota  sinks 20 uA at typical out of the ota's diode-connected
+           sg13_lv_pmos (w=4u l=0.5u) at vdd; constant gm
+vsink      gate of the hv sinks: a diode-connected sg13_hv_nmos w=5u l=1u
+           at 25 uA, so each 0.3 mA sink is twelve such fingers
+vgb        vcm plus one follower Vgs: an sg13_hv_nmos diode w=5u l=0.45u at
+           37.5 uA (the followers' density) with its source on vcm; pulled
+           to vss while vdd is absent
+=========  ==================================================================

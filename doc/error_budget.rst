@@ -1,0 +1,165 @@
+Error budget
+============
+
+We size the amplifier from two rows of the specification before anything
+else: the residue row (2 mV after a full-scale step, at the end of the
+amplify phase, every corner) and the noise row (250 uVrms input-referred,
+including 105 C). Temperatures below are 105 C (kT = 5.2e-21 J) and every
+voltage is differential unless it says otherwise.
+
+Feedback factor and loop gain
+-----------------------------
+
+Each side has Cf = Cu = 250 fF and six half units of Cu/2, so the sampling
+capacitance is C_S = 4 Cu = 1.0 pF a side and the residue gain is exactly
+4. With at most C_P = 150 fF of parasitic capacitance on a summing node
+(input pair, switches and wire), the feedback factor is
+
+    beta = Cu / (4 Cu + C_P) >= 0.217
+
+The loop does not close at the amplifier output. It passes the level shifter,
+whose gain is k_ls = C_ls / (C_ls + C_gate), and the inner hv follower, whose
+gain A_sf is only about 0.83 because the kit's hv NMOS has a large body
+factor and its bulk sits at vss. With C_ls = 2 pF and about 0.1 pF on the
+follower gates, k_ls is about 0.95, so
+
+    f_c = beta * k_ls * A_sf * f_u = 0.17 * f_u
+
+Settling and g_m1
+-----------------
+
+The amplify phase is 24 ns long. The decision takes up to 1 ns and the
+amplifier is held until then, slewing takes about 2.5 ns, and we keep 0.5 ns
+of margin, which leaves 20 ns of linear settling. Eight time constants leave
+0.17 mV of a 0.5 V step, so
+
+    tau <= 2.5 ns,  f_c >= 64 MHz at every corner
+
+and the unity-gain frequency of the amplifier must be
+
+    f_u >= 64 MHz / 0.17 = 380 MHz
+
+This is the settling bound of "A 10b 100MS/s 4.5mW Pipelined ADC with a Time
+Sharing Technique", equation 1, with C_C / (beta k_ls A_sf) in place of C_L.
+With Miller compensation f_u = g_m1 / (2 pi C_C). We pick C_C = 0.8 pF a side
+(it also sets the amplifier noise below), so
+
+    g_m1 >= 2 pi * 380 MHz * 0.8 pF = 1.9 mS,  and we design for 2.3 mS
+
+At gm/Id of about 14 in the PMOS input pair this is 175 uA a device. Each
+folding sink carries the whole tail (350 uA), so a cascode never cuts off
+when a full step steers the tail to one side. The first stage takes 0.7 mA.
+
+Finite gain
+-----------
+
+A static loop gain T leaves a relative error of 1/T. For 1.0 mV at the
+largest residue (0.5 V) we need T >= 500 (54 dB) at the output extremes, so
+the amplifier needs
+
+    A0 >= 500 / 0.17 = 2900 (69 dB) at +-0.33 V per side on its outputs
+
+The output swing is larger than the follower swing by 1 / (k_ls A_sf) = 1.27,
+so the second stage must keep its gain at +-0.32 V around its common mode.
+
+Residue error parts
+-------------------
+
+==========================================  ========  ===================================================
+Part                                        Budget    What it needs
+==========================================  ========  ===================================================
+finite loop gain                            1.0 mV    A0 >= 69 dB at the output extremes
+linear settling with the replica lag        0.5 mV    8 tau in 20 ns, and tau / (tau - tau_r) about 1.3
+replica against inner follower, static      0.2 mV    equal current density, tau_r = C_L / g_m <= 0.6 ns
+charge injection and clock feedthrough      0.2 mV    bottom-plate sampling, p1e before p1, differential
+input sampling                              0.1 mV    a 1 V step settled to 25 uV within p1
+total                                       2.0 mV    the specification's limit
+==========================================  ========  ===================================================
+
+Noise
+-----
+
+The noise row is an estimate from .noise in each phase, because ngspice has
+no periodic noise analysis. We combine the phases as "Noise analysis of
+replica driving technique and its verification to 12-bit 200 MS/s pipelined
+ADC", section 2.1, equations 1 to 4, with the gain of 4 of this stage in place
+of 8. Referred to the input:
+
+==================================  ===============================================  =========
+Part                                Expression                                       Value
+==================================  ===============================================  =========
+sampling (both sides)               2 kT / C_S                                       102 uV
+amplifier in the amplify phase      kT gamma alpha k_ls A_sf / (8 beta C_C), with    105 uV
+                                    gamma alpha <= 4
+inner and replica followers         2 kT gamma / (16 C_L), and the inner follower    20 uV
+                                    inside the loop
+reference and feedback switches     their 4kTR filtered by the loop                  20 uV
+total                                                                                150 uVrms
+==================================  ===============================================  =========
+
+The specification's limit is 250 uVrms. The kT/C noise of the level-shift
+capacitor sits behind the amplifier gain and is corrected by the loop. The
+next stage's sampling noise belongs to that stage. C_S = 1 pF a side and
+C_C = 0.8 pF are therefore both set by noise as much as by matching and
+speed.
+
+Stability
+---------
+
+===================================  ==================================================================
+Item                                 Target
+===================================  ==================================================================
+loop crossover                       64 MHz at the slowest corner, at most 130 MHz at the fastest
+phase margin                         60 degrees designed, 55 binding (the specification's row)
+second-stage pole                    4 x crossover with C_ls, both follower gates and the hv switches as
+                                     load, or cancelled by the nulling resistor (R_z about 1/g_m2)
+inner follower pole                  8 x crossover: g_m,inner >= 2.5 mS into 0.35 pF
+feedback switch pole                 15 x crossover: hv NMOS, R_on <= 300 ohm at slow_cold
+CMFB loop                            45 degrees or more, a project row
+===================================  ==================================================================
+
+The CMFB loop runs from the amplifier outputs through the sense capacitors
+and a degenerated error pair to the first-stage top sources, and back through
+both stages. We keep its crossover near 60 MHz with the error pair degenerated
+and the diode at the top-source gates carrying 40 uA, so the pole at that gate
+lies about four times higher.
+
+Power at typical
+----------------
+
+============================================================  =========
+Consumer                                                      Budget
+============================================================  =========
+ota: first stage 0.7 mA, second stage 2 x 0.18 mA, CMFB,      1.5 mW
+references and level dividers, at 1.2 V
+followers: 2 x (0.3 + 0.6) mA at 3.3 V                         5.9 mW
+bias with the hv mirror and the vgb diode                      0.3 mW
+comparators, decoder, bootstrap and clock inverters            0.3 mW
+total                                                          8.0 mW
+============================================================  =========
+
+The specification's limit is 12 mW from both rails at 20 MS/s.
+
+Headroom at slow_cold
+---------------------
+
+=============================  ===================================  ===========================================
+Node                           Level                                Reason
+=============================  ===================================  ===========================================
+summing node, vcm_in           0.21 vdd (0.23 to 0.28 V)            PMOS input pair and tail need about 0.85 V
+folding node                   about 0.25 V                         sink and cascode each keep about 0.25 V
+first-stage output             0.5 to 0.6 V                         gate of the NMOS second stage
+amplifier output               0.49 vdd +- 0.33 V                   +-0.25 V at the follower through 0.95 x 0.83
+follower gate                  vcm + Vgs +- 0.25 V, below 2.1 V     the hv transmission gate passes it
+follower outputs               0.6 +- 0.25 V                        hv sink keeps 0.2 V
+any switch at 0.4 to 0.8 V     hv NMOS on a vddh phase, bootstrapped gate, or a level at refp, refn or a rail
+=============================  ===================================  ===========================================
+
+Comparators
+-----------
+
+The thresholds are +-1/8, +-3/8 and +-5/8 of Vref. The redundancy tolerates
++-62.5 mV of threshold error, and we design the comparators for a 3-sigma
+offset of 30 mV against the specification's 45 mV, with a decision within
+1 ns for a 1 mV input at slow_cold. The bias must start within 0.5 us of the
+end of the ramp (the specification allows 1 us).

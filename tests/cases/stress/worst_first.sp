@@ -1,0 +1,4 @@
+* larger device first
+xa a 0 0 0 sg13_lv_nmos w=1u l=0.13u
+xb b 0 0 0 sg13_lv_nmos w=1u l=0.13u
+.end

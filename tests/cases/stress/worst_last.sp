@@ -1,0 +1,4 @@
+* larger device last
+xb b 0 0 0 sg13_lv_nmos w=1u l=0.13u
+xa a 0 0 0 sg13_lv_nmos w=1u l=0.13u
+.end
