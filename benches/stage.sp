@@ -92,16 +92,17 @@ rcmn xdut.xcore.ampn xdut.cmfb 2G
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s) i(vdd) i(vddh)
 tran 100p 500n 0 50p
 
 * supply charge over the last eight cycles
 meas tran qvdd integ i(vdd) from=100n to=500n
 meas tran qvddh integ i(vddh) from=100n to=500n
 
-linearize v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s)
+* every node at 100 ps for benches/stress.tcl, and the figures' own vectors
+linearize
 set wr_singlescale
 set wr_vecnames
+wrdata stress.dat all
 wrdata stage.dat v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s)
 echo "period 50e-9" > stage.cfg
 echo "cycles 10" >> stage.cfg

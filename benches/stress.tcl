@@ -6,10 +6,10 @@
 #   stress.dat  what ngspice writes with wr_singlescale and wr_vecnames set,
 #               for example "wrdata stress.dat all" after the transient. A
 #               record is a header line of names (time first, then nodes as
-#               NODE or v(NODE)) and one line of numbers a time point. The
-#               step need not be fixed. A repeated time column and branch
-#               currents (NAME#branch) are ignored. A second transient can be
-#               appended (set appendwrite) as a record of its own.
+#               NODE or v(NODE)) and one line of numbers a time point, at any
+#               step. Columns that no device terminal uses are ignored. A
+#               second transient can be appended (set appendwrite) as a
+#               record of its own.
 #   stress.opt  optional, one setting a line:
 #                 from SECONDS   skip the earlier samples of every record
 #                 worst CLASS    also print CLASS_max_v, the worst of its pairs

@@ -14,8 +14,19 @@ SICARD switch on-resistance
 * ron_feedback_ohm 300 at slow_cold. With Cf (250 fF) the pole is at
 *   2.1 GHz, 15 times the fastest loop crossover (130 MHz). The hv switch
 *   is worse hot, but the crossover is lower there.
+* ron_shift_amp_ohm and ron_shift_gate_ohm 1500. The 2 pF level-shift
+*   capacitor is reset through both in p1, so tau stays under 3 ns and
+*   eight of them fit in p1.
+* ron_fold_short_ohm and ron_top_short_ohm 2000. Each equalizes a pair of
+*   nodes of about 0.3 pF within 1 ns of the hold.
+* ron_miller_short_ohm 3000. With the outputs held together the Miller
+*   nodes carry about 1 pF, so tau stays under 3 ns in p1.
+* ron_cmfb_ohm 20000. A 50 fF refresh capacitor settles with tau under
+*   1 ns over 0.2 to 1.0 V, the range of the amplifier outputs.
 
 .include ../circuits/bootstrap_switch.sp
+.include ../circuits/ota.sp
+.include ../circuits/level_shifter.sp
 
 vsupply vdd 0 {vdd}
 vsupplyh vddh 0 {vddh}
@@ -62,7 +73,31 @@ vfb_source fb 0 0.6
 xfeedback feedback_plate fb vddh 0 mdac_feedback_switch
 ifeedback feedback_plate 0 20u
 
+* level shifter: amplifier plate to vamp, gate plate to vgb
+vamp_source vamp 0 0.6
+vgb_source vgb 0 1.6
+vp1h p1h 0 {vddh}
+vp1hb p1hb 0 0
+xshift shift_amp shift_gate vamp vgb p1h p1hb vddh 0 level_shifter
+ishift_amp shift_amp 0 20u
+ishift_gate shift_gate 0 20u
+
+* ota hold and cmfb switches, each in its conducting state
+vfold_source fold 0 0.25
+xfold fold fold_out vdd 0 ota_fold_short
+ifold fold_out 0 20u
+vtop_source top 0 0.9
+xtop top top_out 0 vdd ota_top_short
+itop top_out 0 20u
+vmiller_source miller 0 0.55
+xmiller miller miller_out p1h 0 ota_miller_short
+imiller miller_out 0 20u
+vcmfb_source cmfb 0 0.6
+xcmfb cmfb cmfb_out p1h 0 ota_cmfb_switch
+icmfb cmfb_out 0 20u
+
 .control
+save v(vamp) v(shift_amp) v(vgb) v(shift_gate) v(fold) v(fold_out) v(top) v(top_out) v(miller) v(miller_out) v(cmfb) v(cmfb_out)
 save v(in) v(sample) v(gate) v(refp) v(refp_plate) v(refn) v(refn_plate) v(vcm_in) v(reset_sum) v(fb) v(feedback_plate)
 
 * reference switches
@@ -98,6 +133,58 @@ if (length(ron) eq 31) and (vecmin(ron) gt 0) and (ron_feedback lt 1e6)
   echo "ron_feedback_ohm = $&ron_feedback"
 else
   echo "error: feedback switch sweep incomplete or not conducting"
+end
+
+* level shifter switches
+dc vamp_source 0.2 0.95 0.025
+let ron = (v(vamp) - v(shift_amp)) / 20u
+let ron_shift_amp = vecmax(ron)
+if (length(ron) eq 31) and (vecmin(ron) gt 0) and (ron_shift_amp lt 1e6)
+  echo "ron_shift_amp_ohm = $&ron_shift_amp"
+else
+  echo "error: level-shifter amplifier switch sweep incomplete or not conducting"
+end
+dc vgb_source 1.3 2.1 0.025
+let ron = (v(vgb) - v(shift_gate)) / 20u
+let ron_shift_gate = vecmax(ron)
+if (length(ron) eq 33) and (vecmin(ron) gt 0) and (ron_shift_gate lt 1e6)
+  echo "ron_shift_gate_ohm = $&ron_shift_gate"
+else
+  echo "error: level-shifter gate switch sweep incomplete or not conducting"
+end
+
+* ota switches over the levels of their nodes
+dc vfold_source 0.15 0.35 0.01
+let ron = (v(fold) - v(fold_out)) / 20u
+let ron_fold = vecmax(ron)
+if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_fold lt 1e6)
+  echo "ron_fold_short_ohm = $&ron_fold"
+else
+  echo "error: folding-node short sweep incomplete or not conducting"
+end
+dc vtop_source 0.75 1.0 0.0125
+let ron = (v(top) - v(top_out)) / 20u
+let ron_top = vecmax(ron)
+if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_top lt 1e6)
+  echo "ron_top_short_ohm = $&ron_top"
+else
+  echo "error: top-node short sweep incomplete or not conducting"
+end
+dc vmiller_source 0.4 0.75 0.0175
+let ron = (v(miller) - v(miller_out)) / 20u
+let ron_miller = vecmax(ron)
+if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_miller lt 1e6)
+  echo "ron_miller_short_ohm = $&ron_miller"
+else
+  echo "error: Miller-node short sweep incomplete or not conducting"
+end
+dc vcmfb_source 0.2 1.0 0.04
+let ron = (v(cmfb) - v(cmfb_out)) / 20u
+let ron_cmfb = vecmax(ron)
+if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_cmfb lt 1e6)
+  echo "ron_cmfb_ohm = $&ron_cmfb"
+else
+  echo "error: cmfb switch sweep incomplete or not conducting"
 end
 
 * sample switch

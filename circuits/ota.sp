@@ -40,25 +40,25 @@ xrz2 ccn outn vss rppd w=1u l=2.3u
 * hold until ready
 xnand hold p2 ready vdd vss ota_nand
 xinv release hold vdd vss ota_inv
-xmsh fold_n hold fold_p vss sg13_lv_nmos w=4u l=0.13u        ; folding nodes sit near 0.25 V
-xmsp top_n release top_p vdd sg13_lv_pmos w=8u l=0.13u       ; cascode sources sit near vdd
+xmsh fold_n fold_p hold vss ota_fold_short                    ; folding nodes sit near 0.25 V
+xmsp top_n top_p release vdd ota_top_short                    ; cascode sources sit near vdd
 * The Miller node holds its difference for about 150 ns against the
 * cascodes alone, so p1 also shorts it through an hv switch on p1h.
-xmso out1n p1h out1p vss sg13_hv_nmos w=1u l=0.45u
+xmso out1n out1p p1h vss ota_miller_short
 
 * common-mode feedback
 xcsp outp cms cap_cmim w=8u l=8u                             ; 96 fF sense
 xcsn outn cms cap_cmim w=8u l=8u
 xcrp crp_a crp_b cap_cmim w=5.8u l=5.8u                      ; 50 fF refresh
 xcrn crn_a crn_b cap_cmim w=5.8u l=5.8u
-xs1 crp_a p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
-xs2 crp_b p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
-xs3 crn_a p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
-xs4 crn_b p1h cmref vss sg13_hv_nmos w=0.6u l=0.45u
-xs5 crp_a p2h outp vss sg13_hv_nmos w=0.6u l=0.45u
-xs6 crp_b p2h cms vss sg13_hv_nmos w=0.6u l=0.45u
-xs7 crn_a p2h outn vss sg13_hv_nmos w=0.6u l=0.45u
-xs8 crn_b p2h cms vss sg13_hv_nmos w=0.6u l=0.45u
+xs1 crp_a cmref p1h vss ota_cmfb_switch
+xs2 crp_b cmref p1h vss ota_cmfb_switch
+xs3 crn_a cmref p1h vss ota_cmfb_switch
+xs4 crn_b cmref p1h vss ota_cmfb_switch
+xs5 crp_a outp p2h vss ota_cmfb_switch
+xs6 crp_b cms p2h vss ota_cmfb_switch
+xs7 crn_a outn p2h vss ota_cmfb_switch
+xs8 crn_b cms p2h vss ota_cmfb_switch
 
 * error pair drives the top sources
 * The pair is degenerated so that the cm loop crosses near 60 MHz, well
@@ -96,3 +96,20 @@ xmn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
 xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmn y a vss vss sg13_lv_nmos w=1u l=0.13u
 .ends ota_inv
+
+* switches, kept as cells so that the switches bench sweeps these very devices
+.subckt ota_fold_short a b gate vss
+xn a gate b vss sg13_lv_nmos w=4u l=0.13u
+.ends ota_fold_short
+
+.subckt ota_top_short a b gate vdd
+xp a gate b vdd sg13_lv_pmos w=8u l=0.13u
+.ends ota_top_short
+
+.subckt ota_miller_short a b gate vss
+xn a gate b vss sg13_hv_nmos w=1u l=0.45u
+.ends ota_miller_short
+
+.subckt ota_cmfb_switch a b gate vss
+xn a gate b vss sg13_hv_nmos w=0.6u l=0.45u
+.ends ota_cmfb_switch

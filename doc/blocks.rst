@@ -28,11 +28,11 @@ Ports
 Block               Ports
 ==================  ==========================================================================
 bias                vdd vddh vss vcm ibias_ota vsink vgb
-ota                 inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h vdd vss
+ota                 inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h cms cmg vdd vss
 level_shifter       amp gate vamp vgb p1h p1hb vddh vss
 follower_pair       gate fb out vsink vddh vss
 core                sump sumn fbp fbn outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h
-                    vdd vddh vss
+                    cms cmg vdd vddh vss
 mdac                inp inn sump sumn fbp fbn refp refn vcm_in gbp gbn up1..up6 upb1..upb6
                     dn1..dn6 dnb1..dnb6 p1 p1e p2h vdd vss
 bootstrap_switch    in gate p1 vdd vss
@@ -44,6 +44,11 @@ subadc              inp inn gbp gbn refp refn p1 p1e p2 t1..t6 up1..up6 upb1..up
 stage               inp inn refp refn vcm p1 p1e p2 p1h p1hb p2h p2hb outp outn t1..t6 vdd vddh
                     vss
 ==================  ==========================================================================
+
+The ota and the core bring the CMFB line out twice: cms is the node that the
+sense capacitors drive and cmg the gate of the error pair. The stage joins
+them. Split like this, the loop bench can break the CMFB loop itself, which a
+probe at the follower outputs would miss.
 
 The DAC controls differ from the first plan, which had one up and one down
 line for each of three capacitors. Each DAC capacitor is two half units, and a

@@ -1,0 +1,32 @@
+# SICARD front stage
+SIGNOFF ?= signoff
+CONFIG := signoff/sicard.toml
+CORNER ?= typical
+
+.PHONY: all sim check test signoff lock crossings clean
+
+all: check
+
+# the stage at one corner, residue cycle by cycle
+sim:
+	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
+	@grep -h '^# cycle' build/signoff/sicard.sim.stage/spec/stage/$(CORNER)/*.log
+
+# what CI runs
+check: test signoff
+
+test:
+	tclsh tests/run.tcl
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+lock:
+	$(SIGNOFF) lock
+
+# each block's shortest bench at the crossings that the ranges allow
+crossings:
+	tclsh tests/crossings.tcl
+
+clean:
+	rm -rf build
