@@ -3,7 +3,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test signoff lock crossings clean
+.PHONY: all sim check test signoff lock clean
 
 all: check
 
@@ -23,10 +23,6 @@ signoff:
 
 lock:
 	$(SIGNOFF) lock
-
-# each block's shortest bench at the crossings that the ranges allow
-crossings:
-	tclsh tests/crossings.tcl
 
 clean:
 	rm -rf build

@@ -97,6 +97,10 @@ tran 100p 500n 0 50p
 * supply charge over the last eight cycles
 meas tran qvdd integ i(vdd) from=100n to=500n
 meas tran qvddh integ i(vddh) from=100n to=500n
+set vdd_now = $&vdd_level
+set vddh_now = $&vddh_level
+set charge_vdd = $&qvdd
+set charge_vddh = $&qvddh
 
 * every node at 100 ps for benches/stress.tcl, and the figures' own vectors
 linearize
@@ -110,10 +114,10 @@ echo "residue_at 48.9e-9" >> stage.cfg
 echo "decision_at 45e-9" >> stage.cfg
 echo "cm_from 44.9e-9" >> stage.cfg
 echo "vref 0.5" >> stage.cfg
-echo "vdd $&vdd_level" >> stage.cfg
-echo "vddh $&vddh_level" >> stage.cfg
-echo "charge_vdd $&qvdd" >> stage.cfg
-echo "charge_vddh $&qvddh" >> stage.cfg
+echo "vdd $vdd_now" >> stage.cfg
+echo "vddh $vddh_now" >> stage.cfg
+echo "charge_vdd $charge_vdd" >> stage.cfg
+echo "charge_vddh $charge_vddh" >> stage.cfg
 echo "charge_window 400e-9" >> stage.cfg
 .endc
 .end

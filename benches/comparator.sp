@@ -1,0 +1,71 @@
+Comparator offset at the +5/8 threshold
+
+.param vcm_in = 0.6
+.param vdiff = 0.3125
+.csparam threshold = 0.3125
+.csparam span = 0.128
+
+* supply and references
+vsupply supply 0 {vdd}
+rsupply supply vdd 1
+vrefp refp_level 0 0.85
+rrefp refp_level refp 10
+xcrefp refp 0 cap_cmim w=115.5u l=115.5u
+vrefn refn_level 0 0.35
+rrefn refn_level refn 10
+xcrefn refn 0 cap_cmim w=115.5u l=115.5u
+
+* input, 25 ohm a side
+vinp inp_level 0 {vcm_in + vdiff/2}
+rinp inp_level inp 25
+vinn inn_level 0 {vcm_in - vdiff/2}
+rinn inn_level inn 25
+
+* bootstrapped gates, in + vdd during p1
+vgbp gbp_level 0 pulse({vcm_in + vdiff/2 + vdd} 0 24n 100p 100p 25.9n 50n)
+rgbp gbp_level gbp 500
+vgbn gbn_level 0 pulse({vcm_in - vdiff/2 + vdd} 0 24n 100p 100p 25.9n 50n)
+rgbn gbn_level gbn 500
+
+* clocks
+vp1 p1_level 0 pulse({vdd} 0 24n 100p 100p 25.9n 50n)
+rp1 p1_level p1 50
+vp1e p1e_level 0 pulse({vdd} 0 23.7n 100p 100p 26.2n 50n)
+rp1e p1e_level p1e 50
+vp2 p2_level 0 pulse(0 {vdd} 25n 100p 100p 23.9n 50n)
+rp2 p2_level p2 50
+
+xdut inp inn gbp gbn refp refn p1 p1e p2 outp outn ready vdd 0 comparator k=5
+
+* decoder inputs and wire
+xlp outp 0 cparasitic c=5f
+xln outn 0 cparasitic c=5f
+xlr ready 0 cparasitic c=5f
+
+.control
+* Binary search on the differential input, one sampling cycle a step.
+* The mismatch draw is kept across reset, so every step sees the same part.
+save outp outn
+let low = threshold - span
+let high = threshold + span
+let step = 0
+while step < 11
+  let middle = (low + high) / 2
+  alterparam vdiff = $&middle
+  reset
+  tran 0.5n 27.5n
+  let final_p = v(outp)[length(v(outp)) - 1]
+  let final_n = v(outn)[length(v(outn)) - 1]
+  if final_p > final_n
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy
+  let step = step + 1
+end
+let offset = ((low + high) / 2 - threshold) * 1000
+echo "offset_mv = $&offset"
+.endc
+
+.end

@@ -1,0 +1,13 @@
+* Sub-ADC: six comparators and the decoder
+.subckt subadc inp inn gbp gbn refp refn p1 p1e p2 t1 t2 t3 t4 t5 t6 up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6 dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 ready vdd vss
+
+* comparators, references swapped below zero
+xcomp1 inp inn gbp gbn refn refp p1 p1e p2 t1 outn1 ready1 vdd vss comparator k=5
+xcomp2 inp inn gbp gbn refn refp p1 p1e p2 t2 outn2 ready2 vdd vss comparator k=3
+xcomp3 inp inn gbp gbn refn refp p1 p1e p2 t3 outn3 ready3 vdd vss comparator k=1
+xcomp4 inp inn gbp gbn refp refn p1 p1e p2 t4 outn4 ready4 vdd vss comparator k=1
+xcomp5 inp inn gbp gbn refp refn p1 p1e p2 t5 outn5 ready5 vdd vss comparator k=3
+xcomp6 inp inn gbp gbn refp refn p1 p1e p2 t6 outn6 ready6 vdd vss comparator k=5
+
+xdecoder t1 t2 t3 t4 t5 t6 ready1 ready2 ready3 ready4 ready5 ready6 p2 up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6 dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 ready vdd vss decoder
+.ends subadc
