@@ -107,7 +107,7 @@ set target_sum = $&tsum
 set target_gate = $&tgate
 set target_cms = $&tcms
 
-* amplify-state operating point. The hold levels are moved once so that it
+* amplify-state operating point. The hold levels are moved three times so that it
 * sits on the mid-p2 levels, because the input pair's gate leakage (tens of
 * pA) shifts a summing node by tens of mV through 1 G.
 alterparam ph=0
@@ -115,14 +115,18 @@ alterparam hsumv = $target_sum
 alterparam hgatev = $target_gate
 reset
 op
-let level_sum = 2 * $target_sum - v(sump)
-let level_gate = 2 * $target_gate - v(xdut.gatep)
-set level_sum = $&level_sum
-set level_gate = $&level_gate
-alterparam hsumv = $level_sum
-alterparam hgatev = $level_gate
-reset
-op
+set level_sum = $target_sum
+set level_gate = $target_gate
+foreach pass 1 2 3
+  let level_sum = $level_sum + $target_sum - v(sump)
+  let level_gate = $level_gate + $target_gate - v(xdut.gatep)
+  set level_sum = $&level_sum
+  set level_gate = $&level_gate
+  alterparam hsumv = $level_sum
+  alterparam hgatev = $level_gate
+  reset
+  op
+end
 let hsum = v(sump)
 let hgate = v(xdut.gatep)
 let hcms = v(cms)

@@ -1,9 +1,9 @@
 SICARD noise: input-referred estimate from .noise in each phase
 * ngspice has no periodic noise analysis, so this is an estimate. The sample
-* state gives the noise frozen on the summing nodes; referred to the input
-* it grows by C_total / C_S, which an ac run in the amplify state measures as
-* 1 / (4 * v(sum) / v(fb)). The amplify state gives the noise at the replica
-* outputs, referred to the input by the gain of 4. The two add in power.
+* state gives the noise of the charge frozen on the sampling capacitors,
+* referred to the input through C_S, plus the part that the summing node's
+* parasitic capacitance freezes. The amplify state gives the noise at the
+* replica outputs. benches/noise.tcl refers both to the input.
 
 .include ../circuits/bias.sp
 .include ../circuits/bootstrap_switch.sp
@@ -14,7 +14,6 @@ SICARD noise: input-referred estimate from .noise in each phase
 .include ../circuits/mdac.sp
 
 .param ph=1
-.csparam gain = 4
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -66,6 +65,13 @@ xclp loadp 0 cap_cmim w=44.7u l=44.7u
 xswn outn vddh loadn 0 sg13_hv_nmos w=20u l=0.45u
 xcln loadn 0 cap_cmim w=44.7u l=44.7u
 
+* sampled charge of each side referred to the input: the summing node less
+* the mean of its eight half-unit bottom plates (Cf counts twice)
+bcharge charge 0 v = (v(sump) - (2*v(xmdac.cfp) + v(xmdac.bp1) + v(xmdac.bp2) + v(xmdac.bp3)
++ + v(xmdac.bp4) + v(xmdac.bp5) + v(xmdac.bp6)) / 8) - (v(sumn) - (2*v(xmdac.cfn)
++ + v(xmdac.bn1) + v(xmdac.bn2) + v(xmdac.bn3) + v(xmdac.bn4) + v(xmdac.bn5) + v(xmdac.bn6)) / 8)
+rcharge charge 0 1G noisy=0
+
 * noiseless bench dc paths for the nodes that only capacitors hold in p2
 rhsp sump vcm_in 1G noisy=0
 rhsn sumn vcm_in 1G noisy=0
@@ -77,8 +83,13 @@ rhcn xdut.ampn cmfb 2G noisy=0
 .control
 set num_threads=1
 
-* sample state: noise frozen on the summing nodes
+* sample state: the charge frozen on the capacitors, and the summing nodes'
+* own noise, which the parasitic capacitance there freezes as well
 op
+noise v(charge) vinp dec 20 10k 10g
+let sample_charge = onoise_total
+set sample_charge = $&sample_charge
+reset
 noise v(sump, sumn) vinp dec 20 10k 10g
 let sample_sum = onoise_total
 set sample_sum = $&sample_sum
@@ -99,17 +110,11 @@ noise v(outp, outn) vinp dec 20 10k 10g
 let amplify_out = onoise_total
 set amplify_out = $&amplify_out
 
-* referred to the input
-let sample_in = $sample_sum / (4 * $ratio)
-let amplify_in = $amplify_out / gain
-let total_in = sqrt(sample_in^2 + amplify_in^2)
-let sample_uv = sample_in * 1e6
-let amplify_uv = amplify_in * 1e6
-let total_uv = total_in * 1e6
-let share_pct = 100 * $ratio
-echo "feedback_share_pct = $&share_pct"
-echo "sample_uvrms = $&sample_uv"
-echo "amplify_uvrms = $&amplify_uv"
-echo "input_uvrms = $&total_uv"
+* benches/noise.tcl refers the parts to the input
+echo "sample_charge $sample_charge" > noise.cfg
+echo "sample_sum $sample_sum" >> noise.cfg
+echo "ratio $ratio" >> noise.cfg
+echo "amplify_out $amplify_out" >> noise.cfg
+echo "gain 4" >> noise.cfg
 .endc
 .end

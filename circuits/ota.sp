@@ -107,7 +107,7 @@ xp a gate b vdd sg13_lv_pmos w=8u l=0.13u
 .ends ota_top_short
 
 .subckt ota_miller_short a b gate vss
-xn a gate b vss sg13_hv_nmos w=1u l=0.45u
+xn a gate b vss sg13_hv_nmos w=1.5u l=0.45u
 .ends ota_miller_short
 
 .subckt ota_cmfb_switch a b gate vss
