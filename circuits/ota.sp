@@ -12,7 +12,7 @@ xmnpcd vbpc nbias vss vss sg13_lv_nmos w=8u l=2u
 
 * input pair and tail
 xmtail tail ibias vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14   ; 350 uA
-xm1 fold_n inp tail tail sg13_lv_pmos w=80u l=0.18u ng=16   ; 175 uA, gm 2.3 mS
+xm1 fold_n inp tail tail sg13_lv_pmos w=80u l=0.18u ng=16   ; 175 uA, gm 2.5 mS
 xm2 fold_p inn tail tail sg13_lv_pmos w=80u l=0.18u ng=16
 
 * folding sinks and cascodes
@@ -32,8 +32,8 @@ xm13 outp ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12      ; 180 uA at 5 uA/um
 xm14 outn ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12
 
 * miller compensation
-xcc1 ccp out1n cap_cmim w=23u l=23u                          ; 0.8 pF
-xcc2 ccn out1p cap_cmim w=23u l=23u
+xcc1 ccp out1n cap_cmim w=21.3u l=21.3u                      ; 0.68 pF
+xcc2 ccn out1p cap_cmim w=21.3u l=21.3u
 xrz1 ccp outp vss rppd w=1u l=2.3u                           ; 600 ohm, about 1/gm2
 xrz2 ccn outn vss rppd w=1u l=2.3u
 
@@ -65,8 +65,8 @@ xs8 crn_b cms p2h vss ota_cmfb_switch
 * below the pole at dtop, while still covering the whole top current.
 xme1 dtop cmg es1 vss sg13_lv_nmos w=16u l=0.5u
 xme2 dref cmref es2 vss sg13_lv_nmos w=16u l=0.5u
-xre1 es1 etail vss rppd w=1u l=7.7u                          ; 2 k
-xre2 es2 etail vss rppd w=1u l=7.7u
+xre1 es1 etail vss rppd w=1u l=10u                           ; 2.6 k
+xre2 es2 etail vss rppd w=1u l=10u
 xmet etail nbias vss vss sg13_lv_nmos w=64u l=2u ng=4       ; 160 uA
 xmd dtop dtop vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2        ; 80 uA mirrors 2.2x, so the pole at dtop sits near 500 MHz
 xmdr dref dref vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2

@@ -41,12 +41,16 @@ and the unity-gain frequency of the amplifier must be
 
 This is the settling bound of "A 10b 100MS/s 4.5mW Pipelined ADC with a Time
 Sharing Technique", equation 1, with C_C / (beta k_ls A_sf) in place of C_L.
-With Miller compensation f_u = g_m1 / (2 pi C_C). We pick C_C = 0.8 pF a side
-(it also sets the amplifier noise below), so
+With Miller compensation f_u = g_m1 / (2 pi C_C). We pick C_C = 0.68 pF a
+side (it also sets the amplifier noise below), so
 
-    g_m1 >= 2 pi * 380 MHz * 0.8 pF = 1.9 mS,  and we design for 2.3 mS
+    g_m1 >= 2 pi * 380 MHz * 0.68 pF = 1.6 mS,  and we design for 2.5 mS
 
-At gm/Id of about 14 in the PMOS input pair this is 175 uA a device. Each
+The margin covers the slow corners, where the follower current drops with the
+bias current and k_ls A_sf falls with it.
+
+At gm/Id of about 15 in the PMOS input pair (80/0.18) this is 175 uA a
+device. Each
 folding sink carries the whole tail (350 uA), so a cascode never cuts off
 when a full step steers the tail to one side. The first stage takes 0.7 mA.
 
@@ -89,12 +93,12 @@ of 8. Referred to the input:
 Part                                Expression                                       Value
 ==================================  ===============================================  =========
 sampling (both sides)               2 kT / C_S                                       102 uV
-amplifier in the amplify phase      kT gamma alpha k_ls A_sf / (8 beta C_C), with    105 uV
+amplifier in the amplify phase      kT gamma alpha k_ls A_sf / (8 beta C_C), with    115 uV
                                     gamma alpha <= 4
 inner and replica followers         2 kT gamma / (16 C_L), and the inner follower    20 uV
                                     inside the loop
 reference and feedback switches     their 4kTR filtered by the loop                  20 uV
-total                                                                                150 uVrms
+total                                                                                160 uVrms
 ==================================  ===============================================  =========
 
 The specification's limit is 250 uVrms. The kT/C noise of the level-shift
