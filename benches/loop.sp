@@ -1,8 +1,8 @@
 SICARD loop: amplify-state stability with switches and both followers in the loop
-* Loop gain by double injection (voltage, then current) at two breaks:
-* between the inner follower outputs and the feedback switches
-* (differential), and between the CMFB sense node and the error-pair gate
-* (common mode). T = (Tv Ti - 1) / (Tv + Ti + 2).
+* Double injection (voltage, then current) at two breaks: between the inner
+* follower outputs and the feedback switches (differential), and between the
+* CMFB sense node and the error-pair gate (common mode). benches/loop.tcl
+* turns the responses into loop gain and margins.
 
 .include ../circuits/bias.sp
 .include ../circuits/bootstrap_switch.sp
@@ -141,53 +141,30 @@ echo "held_gate_delta_mv = $&dgate"
 echo "held_cmfb_delta_mv = $&dcms"
 
 * differential loop
+set wr_singlescale
+set wr_vecnames
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = -0.5
 ac dec 40 1k 3g
-let tvd = -(v(fbcp) - v(fbcn)) / (v(fbmp) - v(fbmn))
-set vplot = $curplot
+wrdata loop_dv.dat v(fbcp) v(fbcn) v(fbmp) v(fbmn)
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = -0.5
 ac dec 40 1k 3g
-let tid = -(1 + i(vbp) - i(vbn)) / (i(vbp) - i(vbn))
+wrdata loop_di.dat i(vbp) i(vbn)
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
-let td = ({$vplot}.tvd * tid - 1) / ({$vplot}.tvd + tid + 2)
-let tdb = db(td)
-let tph = 180 / pi * cph(td)
-meas ac dcgain find tdb at=1k
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph when tdb=0 fall=1
-let pm = 180 - abs(phc - 360 * floor((phc + 180) / 360))
-let fcm = fc / 1e6
-echo "dc_loop_gain_db = $&dcgain"
-echo "crossover_mhz = $&fcm"
-echo "phase_margin_deg = $&pm"
 
-* common-mode loop at the CMFB line. The input pair's common source follows
-* the summing nodes, which follow the outputs through Cf, so a second
-* common-mode path closes inside this one; the margin is read as the angle
-* from -1 where the return ratio crosses unit magnitude.
+* common-mode loop at the CMFB line
 alter @vbc[acmag] = 1
 ac dec 40 1k 3g
-let tvc = -v(cms) / v(cmg)
-set vplot = $curplot
+wrdata loop_cv.dat v(cms) v(cmg)
 alter @vbc[acmag] = 0
 alter @ibc[acmag] = 1
 ac dec 40 1k 3g
-let tic = -(1 + i(vbc)) / i(vbc)
+wrdata loop_ci.dat i(vbc)
 alter @ibc[acmag] = 0
-let tc = ({$vplot}.tvc * tic - 1) / ({$vplot}.tvc + tic + 2)
-let tcdb = db(tc)
-let tcph = 180 / pi * cph(tc)
-meas ac fcc when tcdb=0 fall=1
-meas ac phcc find tcph when tcdb=0 fall=1
-let cmpm = 180 - abs(phcc - 360 * floor((phcc + 180) / 360))
-let fccm = fcc / 1e6
-echo "cm_crossover_mhz = $&fccm"
-echo "cm_phase_margin_deg = $&cmpm"
 
 * DAC capacitors floating with the amplifier released: the state that the
 * hold until ready keeps the loop out of
@@ -197,20 +174,12 @@ op
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = -0.5
 ac dec 40 1k 3g
-let tvf = -(v(fbcp) - v(fbcn)) / (v(fbmp) - v(fbmn))
-set vplot = $curplot
+wrdata loop_fv.dat v(fbcp) v(fbcn) v(fbmp) v(fbmn)
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = -0.5
 ac dec 40 1k 3g
-let tif = -(1 + i(vbp) - i(vbn)) / (i(vbp) - i(vbn))
-let tf = ({$vplot}.tvf * tif - 1) / ({$vplot}.tvf + tif + 2)
-let tfdb = db(tf)
-let tfph = 180 / pi * cph(tf)
-meas ac fcf when tfdb=0 fall=1
-meas ac phcf find tfph when tfdb=0 fall=1
-let fpm = 180 - abs(phcf - 360 * floor((phcf + 180) / 360))
-echo "floating_dac_phase_margin_deg = $&fpm"
+wrdata loop_fi.dat i(vbp) i(vbn)
 .endc
 .end

@@ -1,0 +1,171 @@
+#!/usr/bin/env tclsh
+# Loop gain, crossover and phase margin from the loop bench's injections
+#
+# Reads from the run folder ($SIGNOFF_DIR, or the first argument) what ngspice
+# wrdata writes with wr_singlescale and wr_vecnames set, a complex vector as
+# two columns (real, imaginary) under one name:
+#   loop_dv.dat, loop_di.dat  differential break: v(fbcp) v(fbcn) v(fbmp)
+#                             v(fbmn) with 1 V injected, then i(vbp) i(vbn)
+#                             with 1 A injected (half a side each way)
+#   loop_cv.dat, loop_ci.dat  CMFB break: v(cms) v(cmg), then i(vbc)
+#   loop_fv.dat, loop_fi.dat  differential break, DAC capacitors floating
+# With Tv = -v(driver) / v(load) and Ti = -(1 + i) / i, where i flows from the
+# load side into the driver side through the break source,
+# T = (Tv Ti - 1) / (Tv + Ti + 2).
+#
+# The margin is 180 degrees plus the phase at the first downward crossing of
+# unit magnitude, with the phase followed continuously from the lowest
+# frequency. A loop whose return ratio is negative at low frequency (the
+# common-mode loop, around a positive inner loop) is stable only if its phase
+# turns counter-clockwise from 180 degrees, so its margin is the phase at the
+# crossing less 180.
+
+proc fail {message} {
+    puts stderr "loop: $message"
+    exit 1
+}
+
+# columns by name, each complex value as {re im}
+proc read_complex {path names} {
+    if {[catch {open $path} channel]} { fail "cannot read $path" }
+    set lines [split [read $channel] \n]
+    close $channel
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $header 0] ne "frequency"} { fail "$path: the first column is not frequency" }
+    set places {}
+    foreach name $names {
+        set first [lsearch -exact $header $name]
+        if {$first < 0 || [lindex $header $first+1] ne $name} { fail "$path: no complex column $name" }
+        lappend places $first
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        if {$words eq ""} continue
+        if {[llength $words] != [llength $header]} { fail "$path:$number: [llength $words] fields" }
+        foreach word $words {
+            if {![string is double -strict $word]} { fail "$path:$number: '$word' is no number" }
+        }
+        set row [list [lindex $words 0]]
+        foreach place $places {
+            lappend row [list [lindex $words $place] [lindex $words $place+1]]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} { fail "$path: too few frequencies" }
+    return $rows
+}
+
+proc add {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc sub {a b} { list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}] }
+proc mul {a b} {
+    lassign $a p q
+    lassign $b r s
+    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $q * $r}]
+}
+proc div {a b} {
+    lassign $a p q
+    lassign $b r s
+    set d [expr {$r * $r + $s * $s}]
+    if {$d == 0} { fail "division by zero" }
+    list [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
+}
+proc neg {a} { list [expr {-[lindex $a 0]}] [expr {-[lindex $a 1]}] }
+proc magnitude {a} { expr {hypot([lindex $a 0], [lindex $a 1])} }
+proc angle {a} { expr {atan2([lindex $a 1], [lindex $a 0]) * 180 / acos(-1)} }
+
+# T = (Tv Ti - 1) / (Tv + Ti + 2)
+proc combine {tv ti} {
+    div [sub [mul $tv $ti] {1 0}] [add [add $tv $ti] {2 0}]
+}
+
+# crossover in Hz, margin in degrees and low-frequency gain in dB
+proc margin {frequencies loop} {
+    set phases {}
+    set previous {}
+    foreach value $loop {
+        set phase [angle $value]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    set start [lindex $phases 0]
+    set gains [lmap value $loop { expr {20 * log10([magnitude $value])} }]
+    if {[lindex $gains 0] <= 0} { fail "the loop gain is below 1 at the lowest frequency" }
+
+    for {set k 1} {$k < [llength $loop]} {incr k} {
+        set g0 [lindex $gains $k-1]
+        set g1 [lindex $gains $k]
+        if {$g0 >= 0 && $g1 < 0} {
+            set share [expr {$g0 / ($g0 - $g1)}]
+            set f0 [expr {log10([lindex $frequencies $k-1])}]
+            set f1 [expr {log10([lindex $frequencies $k])}]
+            set crossing [expr {10 ** ($f0 + $share * ($f1 - $f0))}]
+            set p0 [lindex $phases $k-1]
+            set phase [expr {$p0 + $share * ([lindex $phases $k] - $p0)}]
+            if {abs($start) < 90} {
+                set margin [expr {180 + $phase - 360 * round($start / 360.0)}]
+            } else {
+                set margin [expr {$phase - 180 - 360 * round(($start - 180) / 360.0)}]
+            }
+            return [list $crossing $margin [lindex $gains 0]]
+        }
+    }
+    fail "the loop gain never falls through 1"
+}
+
+proc differential {folder voltages currents} {
+    set v [read_complex [file join $folder $voltages] {v(fbcp) v(fbcn) v(fbmp) v(fbmn)}]
+    set i [read_complex [file join $folder $currents] {i(vbp) i(vbn)}]
+    if {[llength $v] != [llength $i]} { fail "$voltages and $currents differ in length" }
+    set frequencies {}
+    set loop {}
+    foreach vrow $v irow $i {
+        lassign $vrow f cp cn mp mn
+        lassign $irow g ip in
+        if {abs($f - $g) > 1e-6 * $f} { fail "$voltages and $currents differ in frequency" }
+        set tv [neg [div [sub $cp $cn] [sub $mp $mn]]]
+        set flow [sub $ip $in]
+        set ti [neg [div [add {1 0} $flow] $flow]]
+        lappend frequencies $f
+        lappend loop [combine $tv $ti]
+    }
+    margin $frequencies $loop
+}
+
+proc common {folder} {
+    set v [read_complex [file join $folder loop_cv.dat] {v(cms) v(cmg)}]
+    set i [read_complex [file join $folder loop_ci.dat] {i(vbc)}]
+    if {[llength $v] != [llength $i]} { fail "loop_cv.dat and loop_ci.dat differ in length" }
+    set frequencies {}
+    set loop {}
+    foreach vrow $v irow $i {
+        lassign $vrow f sense gate
+        lassign $irow g flow
+        if {abs($f - $g) > 1e-6 * $f} { fail "loop_cv.dat and loop_ci.dat differ in frequency" }
+        set tv [neg [div $sense $gate]]
+        set ti [neg [div [add {1 0} $flow] $flow]]
+        lappend frequencies $f
+        lappend loop [combine $tv $ti]
+    }
+    margin $frequencies $loop
+}
+
+set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
+if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+
+lassign [differential $folder loop_dv.dat loop_di.dat] crossing phase_margin gain
+lassign [common $folder] cm_crossing cm_margin cm_gain
+lassign [differential $folder loop_fv.dat loop_fi.dat] float_crossing float_margin float_gain
+
+puts [format "dc_loop_gain_db = %.3f" $gain]
+puts [format "crossover_mhz = %.3f" [expr {$crossing / 1e6}]]
+puts [format "phase_margin_deg = %.3f" $phase_margin]
+puts [format "cm_crossover_mhz = %.3f" [expr {$cm_crossing / 1e6}]]
+puts [format "cm_phase_margin_deg = %.3f" $cm_margin]
+puts [format "floating_dac_phase_margin_deg = %.3f" $float_margin]

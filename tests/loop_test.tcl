@@ -1,0 +1,159 @@
+#!/usr/bin/env tclsh
+# Tests of benches/loop.tcl on loops with known answers
+#
+# Each case writes the injection responses of a known return ratio T split
+# evenly between the two injections, Tv = Ti = 2T + 1, which the formula
+# combines back into T. A measurement that used Tv alone would see 2T + 1.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set script [file join $root benches loop.tcl]
+set passed 0
+set failed 0
+set pi [expr {acos(-1)}]
+
+proc check {name condition} {
+    global passed failed
+    if {$condition} { incr passed } else { incr failed; puts "FAIL $name" }
+}
+
+proc cmul {a b} {
+    lassign $a p q
+    lassign $b r s
+    list [expr {$p * $r - $q * $s}] [expr {$p * $s + $q * $r}]
+}
+proc cdiv {a b} {
+    lassign $a p q
+    lassign $b r s
+    set d [expr {$r * $r + $s * $s}]
+    list [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
+}
+
+# gain / product of (1 + j f / pole); sign -1 negates, mirror 1 conjugates
+proc loop_at {f gain poles sign mirror} {
+    set value [list $gain 0.0]
+    foreach pole $poles {
+        set value [cdiv $value [list 1.0 [expr {$f / $pole}]]]
+    }
+    lassign $value re im
+    if {$mirror} { set im [expr {-$im}] }
+    return [list [expr {$sign * $re}] [expr {$sign * $im}]]
+}
+
+proc frequencies {} {
+    set list {}
+    for {set k 0} {$k <= 260} {incr k} { lappend list [expr {1e3 * 10 ** ($k / 40.0)}] }
+    return $list
+}
+
+proc write_file {path header rows} {
+    set channel [open $path w]
+    puts $channel $header
+    foreach row $rows { puts $channel [join $row "  "] }
+    close $channel
+}
+
+# one break's files; kind is differential or common
+proc write_break {folder kind voltages currents gain poles {sign 1} {mirror 0}} {
+    set vrows {}
+    set irows {}
+    foreach f [frequencies] {
+        lassign [loop_at $f $gain $poles $sign $mirror] tre tim
+        set x [list [expr {2 * $tre + 1}] [expr {2 * $tim}]]
+        set flow [cdiv {-1.0 0.0} [list [expr {1 + [lindex $x 0]}] [lindex $x 1]]]
+        if {$kind eq "differential"} {
+            lappend vrows [list $f [expr {-[lindex $x 0] / 2}] [expr {-[lindex $x 1] / 2}] \
+                [expr {[lindex $x 0] / 2}] [expr {[lindex $x 1] / 2}] 0.5 0.0 -0.5 0.0]
+            lappend irows [list $f [expr {[lindex $flow 0] / 2}] [expr {[lindex $flow 1] / 2}] \
+                [expr {-[lindex $flow 0] / 2}] [expr {-[lindex $flow 1] / 2}]]
+        } else {
+            lappend vrows [list $f [expr {-[lindex $x 0]}] [expr {-[lindex $x 1]}] 1.0 0.0]
+            lappend irows [list $f {*}$flow]
+        }
+    }
+    if {$kind eq "differential"} {
+        write_file $folder/$voltages "frequency v(fbcp) v(fbcp) v(fbcn) v(fbcn) v(fbmp) v(fbmp) v(fbmn) v(fbmn)" $vrows
+        write_file $folder/$currents "frequency i(vbp) i(vbp) i(vbn) i(vbn)" $irows
+    } else {
+        write_file $folder/$voltages "frequency v(cms) v(cms) v(cmg) v(cmg)" $vrows
+        write_file $folder/$currents "frequency i(vbc) i(vbc)" $irows
+    }
+}
+
+proc run {folder} {
+    global script
+    set status [catch {exec tclsh $script $folder 2>@1} output]
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+
+proc near {figures name expected tolerance} {
+    if {![dict exists $figures $name]} { return 0 }
+    return [expr {abs([dict get $figures $name] - $expected) <= $tolerance}]
+}
+
+set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loop_test_[pid]]
+file delete -force $base
+file mkdir $base/known $base/unstable $base/clockwise
+
+# Known answers (worked out separately by bisection on |T| = 1):
+#   1000 / ((1 + jf/100k) (1 + jf/300M)): crossing 95.306 MHz, margin
+#     72.436 degrees, 60.0 dB at 1 kHz
+#   2000 / ((1 + jf/100k) (1 + jf/20M) (1 + jf/30M)): 45.023 MHz, -32.244
+#   -conj(94 / ((1 + jf/100k) (1 + jf/300M))): 9.395 MHz, the phase turns
+#     counter-clockwise from 180 to 271.184 degrees, margin 91.184
+write_break $base/known differential loop_dv.dat loop_di.dat 1000 {1e5 3e8}
+write_break $base/known common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 1
+write_break $base/known differential loop_fv.dat loop_fi.dat 2000 {1e5 2e7 3e7}
+lassign [run $base/known] status figures
+check "known: runs" [expr {$status == 0}]
+check "known: crossover 95.306 MHz" [near $figures crossover_mhz 95.306 0.4]
+check "known: margin 72.436 degrees" [near $figures phase_margin_deg 72.436 0.3]
+check "known: 60 dB at 1 kHz" [near $figures dc_loop_gain_db 60.0 0.01]
+check "known: common-mode crossover 9.395 MHz" [near $figures cm_crossover_mhz 9.395 0.05]
+check "known: common-mode margin 91.184 degrees" [near $figures cm_phase_margin_deg 91.184 0.3]
+check "known: an unstable loop reads -32.244 degrees" [near $figures floating_dac_phase_margin_deg -32.244 0.5]
+
+# the same loops the other way round: the unstable one at the main break
+write_break $base/unstable differential loop_dv.dat loop_di.dat 2000 {1e5 2e7 3e7}
+write_break $base/unstable common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 1
+write_break $base/unstable differential loop_fv.dat loop_fi.dat 1000 {1e5 3e8}
+lassign [run $base/unstable] status figures
+check "reversed: margin -32.244 degrees" [near $figures phase_margin_deg -32.244 0.5]
+check "reversed: crossover 45.023 MHz" [near $figures crossover_mhz 45.023 0.3]
+check "reversed: floating margin 72.436 degrees" [near $figures floating_dac_phase_margin_deg 72.436 0.3]
+
+# a negative return ratio whose phase turns clockwise does not encircle -1
+write_break $base/clockwise differential loop_dv.dat loop_di.dat 1000 {1e5 3e8}
+write_break $base/clockwise common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 0
+write_break $base/clockwise differential loop_fv.dat loop_fi.dat 1000 {1e5 3e8}
+lassign [run $base/clockwise] status figures
+check "clockwise: common-mode margin -91.184 degrees" [near $figures cm_phase_margin_deg -91.184 0.3]
+
+# missing and garbled input
+file mkdir $base/missing
+file copy $base/known/loop_dv.dat $base/known/loop_di.dat $base/known/loop_cv.dat $base/missing
+lassign [run $base/missing] status figures
+check "missing file: fails" [expr {$status != 0 && [dict size $figures] == 0}]
+file copy $base/known $base/garbled
+set channel [open $base/garbled/loop_ci.dat a]
+puts $channel "3.1e9 0.1 zero"
+close $channel
+lassign [run $base/garbled] status figures
+check "garbled number: fails" [expr {$status != 0 && [dict size $figures] == 0}]
+file copy $base/known $base/shifted
+set channel [open $base/shifted/loop_di.dat]
+set lines [split [string trim [read $channel]] \n]
+close $channel
+set channel [open $base/shifted/loop_di.dat w]
+puts $channel [lindex $lines 0]
+foreach line [lrange $lines 1 end] { puts $channel [lreplace $line 0 0 [expr {[lindex $line 0] * 1.1}]] }
+close $channel
+lassign [run $base/shifted] status figures
+check "mismatched frequencies: fails" [expr {$status != 0 && [dict size $figures] == 0}]
+
+file delete -force $base
+puts "loop: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
