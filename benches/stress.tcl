@@ -19,8 +19,8 @@
 
 set mos_classes {sg13_lv_nmos lv sg13_lv_pmos lv sg13_hv_nmos hv sg13_hv_pmos hv}
 set passives {cap_cmim cap_rfcmim cparasitic rppd rsil rhigh}
-# Conditional blocks (.if) are read whole, every branch, which suits the
-# capacitor counts that they choose here.
+# Conditional blocks (.if) are read whole, every branch; no cell uses them,
+# since signoff's cell netlists drop their bodies.
 set dot_cards {.param .csparam .lib .option .options .temp .model .ic .nodeset
     .save .func .tran .op .ac .dc .noise .meas .measure .print .plot
     .if .elseif .else .endif}

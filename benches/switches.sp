@@ -21,12 +21,20 @@ SICARD switch on-resistance
 *   nodes of about 0.3 pF within 1 ns of the hold.
 * ron_miller_short_ohm 3000. With the outputs held together the Miller
 *   nodes carry about 1 pF, so tau stays under 3 ns in p1.
+* ron_comparator_input_ohm 2000. Eight 6.3 fF units track through it with
+*   tau near 0.1 ns, as the mdac half units do through theirs.
+* ron_comparator_reference_ohm 20000. Up to five units (32 fF) recharge from
+*   vss to refp with tau of 0.65 ns, thirty of them inside p1.
+* ron_comparator_bottom_ohm 1500. The eight input units (50 fF) reach vss
+*   with tau of 75 ps, three of them within 0.25 ns of p2, well before the
+*   preamp has integrated its input.
 * ron_cmfb_ohm 20000. A 50 fF refresh capacitor settles with tau under
 *   1 ns over 0.2 to 1.0 V, the range of the amplifier outputs.
 
 .include ../circuits/bootstrap_switch.sp
 .include ../circuits/ota.sp
 .include ../circuits/level_shifter.sp
+.include ../circuits/comparator.sp
 
 vsupply vdd 0 {vdd}
 vsupplyh vddh 0 {vddh}
@@ -96,7 +104,21 @@ vcmfb_source cmfb 0 0.6
 xcmfb cmfb cmfb_out p1h 0 ota_cmfb_switch
 icmfb cmfb_out 0 20u
 
+* comparator input network, probed on its own nodes: p1 state, then p2
+.param compare=0
+vcin cin 0 0.6
+vcinn cinn 0 0.6
+bcgate cgate 0 v = (v(cin) + {vdd}) * {1-compare}
+vcrefa crefa 0 0.85
+vcrefb crefb 0 0.35
+vcp1 cp1 0 {vdd*(1-compare)}
+vcp2 cp2 0 {vdd*compare}
+xcomp cin cinn cgate cgate crefa crefb cp1 cp1 cp2 cout coutn cready vdd 0 comparator k=5
+icin xcomp.botp 0 {5u*(1-2*compare)}
+icref xcomp.refbotp 0 {5u*(1-compare)}
+
 .control
+save v(cin) v(xcomp.botp) v(crefb) v(xcomp.refbotp)
 save v(vamp) v(shift_amp) v(vgb) v(shift_gate) v(fold) v(fold_out) v(top) v(top_out) v(miller) v(miller_out) v(cmfb) v(cmfb_out)
 save v(in) v(sample) v(gate) v(refp) v(refp_plate) v(refn) v(refn_plate) v(vcm_in) v(reset_sum) v(fb) v(feedback_plate)
 
@@ -185,6 +207,35 @@ if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_cmfb lt 1e6)
   echo "ron_cmfb_ohm = $&ron_cmfb"
 else
   echo "error: cmfb switch sweep incomplete or not conducting"
+end
+
+* comparator input and reference switches in p1
+dc vcin 0.35 0.85 0.025
+let ron = (v(cin) - v(xcomp.botp)) / 5u
+let ron_cin = vecmax(ron)
+if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_cin lt 1e6)
+  echo "ron_comparator_input_ohm = $&ron_cin"
+else
+  echo "error: comparator input switch sweep incomplete or not conducting"
+end
+dc vcrefb 0.35 0.85 0.5
+let ron = (v(crefb) - v(xcomp.refbotp)) / 5u
+let ron_cref = vecmax(ron)
+if (length(ron) eq 2) and (vecmin(ron) gt 0) and (ron_cref lt 1e6)
+  echo "ron_comparator_reference_ohm = $&ron_cref"
+else
+  echo "error: comparator reference switch not conducting at refp or refn"
+end
+
+* comparator bottom plates to vss in p2, 5 uA pushed in
+alterparam compare=1
+reset
+op
+let ron_cbot = v(xcomp.botp) / 5u
+if (ron_cbot gt 0) and (ron_cbot lt 1e6)
+  echo "ron_comparator_bottom_ohm = $&ron_cbot"
+else
+  echo "error: comparator bottom switch not conducting"
 end
 
 * sample switch

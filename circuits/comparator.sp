@@ -8,14 +8,19 @@ xp1en p1eb p1e vss vss sg13_lv_nmos w=0.3u l=0.13u
 xp1ep p1eb p1e vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xp2n p2b p2 vss vss sg13_lv_nmos w=1.5u l=0.13u
 xp2p p2b p2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xp2dn p2d p2b vss vss sg13_lv_nmos w=1.5u l=0.13u $ drives four 3u bottom switches
-xp2dp p2d p2b vdd vdd sg13_lv_pmos w=3u l=0.13u
+xp2dn p2d p2b vss vss sg13_lv_nmos w=0.5u l=0.13u $ slow fall, bottoms let go after boost
+xp2dp p2d p2b vdd vdd sg13_lv_pmos w=3u l=0.13u $ drives four 3u bottom switches
 xp2en fireb p2d vss vss sg13_lv_nmos w=1u l=0.13u
 xp2ep fireb p2d vdd vdd sg13_lv_pmos w=2u l=0.13u
-xbsn boost fireb vss vss sg13_lv_nmos w=2u l=0.13u $ 4 MIM units, edge under 50 ps
-xbsp boost fireb vdd vdd sg13_lv_pmos w=4u l=0.13u
 xfin fire fireb vss vss sg13_lv_nmos w=1u l=0.13u
 xfip fire fireb vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* boost
+* Boost rises slowly, after the bottom plates are down, and falls fast,
+* before p2d lets them go. Floating bottom plates would follow its fall
+* 0.4 V below vss.
+xbsn boost p2b vss vss sg13_lv_nmos w=2u l=0.13u $ 4 MIM units, fall under 50 ps
+xbsp boost p2b vdd vdd sg13_lv_pmos w=1u l=0.13u $ rise about 0.3 ns
 
 * inp network: 8 input units, k reference units, 2 boost units
 * The 2 um MIM unit (6.3 fF) keeps the network about five times the preamp
@@ -23,6 +28,9 @@ xfip fire fireb vdd vdd sg13_lv_pmos w=2u l=0.13u
 * side for all six comparators.
 * The bottom plates drop from the input level to vss in p2, which would leave
 * the preamp gates near 0.5 V at slow_cold. The boost units lift them back.
+* The k reference units are one instance with m=k. The signoff netlister
+* drops .if blocks from a cell, which gave every comparator five units. The
+* copies share one mismatch draw, which overstates their mismatch a little.
 xsip botp gbp inp vss sg13_lv_nmos w=1u l=0.13u $ 100 ps into 8 units, light on the bootstrap
 xzip botp p2d vss vss sg13_lv_nmos w=3u l=0.13u $ settles before fire, kick-back path
 xcip1 topp botp cap_cmim w=2u l=2u
@@ -36,19 +44,7 @@ xcip8 topp botp cap_cmim w=2u l=2u
 xsrpn refbotp p1 refb vss sg13_lv_nmos w=0.3u l=0.13u $ refn through the nmos
 xsrpp refbotp p1b refb vdd sg13_lv_pmos w=0.6u l=0.13u $ refp through the pmos
 xzrp refbotp p2d vss vss sg13_lv_nmos w=3u l=0.13u $ same as the input side
-xcrp1 topp refbotp cap_cmim w=2u l=2u
-.if (k >= 2)
-xcrp2 topp refbotp cap_cmim w=2u l=2u
-.endif
-.if (k >= 3)
-xcrp3 topp refbotp cap_cmim w=2u l=2u
-.endif
-.if (k >= 4)
-xcrp4 topp refbotp cap_cmim w=2u l=2u
-.endif
-.if (k >= 5)
-xcrp5 topp refbotp cap_cmim w=2u l=2u
-.endif
+xcrp topp refbotp cap_cmim w=2u l=2u m={k}
 xcbp1 topp boost cap_cmim w=2u l=2u
 xcbp2 topp boost cap_cmim w=2u l=2u
 xrtp topp p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small charge injection
@@ -67,19 +63,7 @@ xcin8 topn botn cap_cmim w=2u l=2u
 xsrnn refbotn p1 refa vss sg13_lv_nmos w=0.3u l=0.13u
 xsrnp refbotn p1b refa vdd sg13_lv_pmos w=0.6u l=0.13u
 xzrn refbotn p2d vss vss sg13_lv_nmos w=3u l=0.13u
-xcrn1 topn refbotn cap_cmim w=2u l=2u
-.if (k >= 2)
-xcrn2 topn refbotn cap_cmim w=2u l=2u
-.endif
-.if (k >= 3)
-xcrn3 topn refbotn cap_cmim w=2u l=2u
-.endif
-.if (k >= 4)
-xcrn4 topn refbotn cap_cmim w=2u l=2u
-.endif
-.if (k >= 5)
-xcrn5 topn refbotn cap_cmim w=2u l=2u
-.endif
+xcrn topn refbotn cap_cmim w=2u l=2u m={k}
 xcbn1 topn boost cap_cmim w=2u l=2u
 xcbn2 topn boost cap_cmim w=2u l=2u
 xrtn topn p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -93,7 +77,9 @@ xprn intn fire vdd vdd sg13_lv_pmos w=1u l=0.13u
 xprp intp fire vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * latch
-* The loads turn off once ready is high, so nothing flows for the rest of p2.
+* The pull-ups turn off once ready is high, so nothing flows for the rest
+* of p2, and the keepers hold the decision from there. The keepers run from
+* fire, so they are off in reset.
 xrbn readyb ready vss vss sg13_lv_nmos w=0.3u l=0.13u
 xrbp readyb ready vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xlgn1 load fire loadx vss sg13_lv_nmos w=1u l=0.13u
@@ -106,36 +92,22 @@ xlcn latn latp vss vss sg13_lv_nmos w=3u l=0.2u $ regenerates above threshold at
 xlcp latp latn vss vss sg13_lv_nmos w=3u l=0.2u
 xlln latn load vdd vdd sg13_lv_pmos w=4u l=0.3u $ pull-up, keeps the metastable level above vtn
 xllp latp load vdd vdd sg13_lv_pmos w=4u l=0.3u
+xlkn latn latp fire vdd sg13_lv_pmos w=0.15u l=1u $ leakage only, light on fire
+xlkp latp latn fire vdd sg13_lv_pmos w=0.15u l=1u
 
-* output latch
+* outputs, both low while undecided
 xdpn latpb latp vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdpp latpb latp vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdnn latnb latn vss vss sg13_lv_nmos w=0.5u l=0.13u
 xdnp latnb latn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xopn1 outp latpb opx vss sg13_lv_nmos w=1u l=0.13u
-xopn2 opx holdp vss vss sg13_lv_nmos w=1u l=0.13u
-xopp1 outp latpb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xopp2 outp holdp vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhpn1 holdp outp hpx vss sg13_lv_nmos w=0.5u l=0.13u
-xhpn2 hpx p1b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhpp1 holdp outp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xhpp2 holdp p1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xonn1 outn latnb onx vss sg13_lv_nmos w=1u l=0.13u
-xonn2 onx holdn vss vss sg13_lv_nmos w=1u l=0.13u
-xonp1 outn latnb vdd vdd sg13_lv_pmos w=1u l=0.13u
-xonp2 outn holdn vdd vdd sg13_lv_pmos w=1u l=0.13u
-xhnn1 holdn outn hnx vss sg13_lv_nmos w=0.5u l=0.13u
-xhnn2 hnx p1b vss vss sg13_lv_nmos w=0.5u l=0.13u
-xhnp1 holdn outn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xhnp2 holdn p1b vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xopn outp latpb vss vss sg13_lv_nmos w=1u l=0.13u
+xopp outp latpb vdd vdd sg13_lv_pmos w=2u l=0.13u
+xonn outn latnb vss vss sg13_lv_nmos w=1u l=0.13u
+xonp outn latnb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * ready
-xrdn1 ready latnb rd1 vss sg13_lv_nmos w=1u l=0.13u
-xrdn2 rd1 latpb rd2 vss sg13_lv_nmos w=1u l=0.13u
-xrdn3 rd2 holdp rd3 vss sg13_lv_nmos w=1u l=0.13u
-xrdn4 rd3 holdn vss vss sg13_lv_nmos w=1u l=0.13u
-xrdp1 ready latnb vdd vdd sg13_lv_pmos w=2u l=0.13u $ rising edge is the timed one
-xrdp2 ready latpb vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrdp3 ready holdp vdd vdd sg13_lv_pmos w=2u l=0.13u
-xrdp4 ready holdn vdd vdd sg13_lv_pmos w=2u l=0.13u
+xrdn1 ready latpb rdx vss sg13_lv_nmos w=0.3u l=0.13u $ slow fall, the decoder stacks stay above vss
+xrdn2 rdx latnb vss vss sg13_lv_nmos w=0.3u l=0.13u
+xrdp1 ready latpb vdd vdd sg13_lv_pmos w=2u l=0.13u $ rising edge is the timed one
+xrdp2 ready latnb vdd vdd sg13_lv_pmos w=2u l=0.13u
 .ends comparator

@@ -1,24 +1,18 @@
 * Sub-ADC decoder and DAC line drivers
 .subckt decoder t1 t2 t3 t4 t5 t6 ready1 ready2 ready3 ready4 ready5 ready6 p2 up1 up2 up3 up4 up5 up6 upb1 upb2 upb3 upb4 upb5 upb6 dn1 dn2 dn3 dn4 dn5 dn6 dnb1 dnb2 dnb3 dnb4 dnb5 dnb6 ready vdd vss
 
-* timeout, about 2.5 ns after p2
+* timeout, 1.8 ns after p2 at typical, 2.7 ns at slow_cold
 * A comparator still undecided then reads as low and its half unit goes down.
-xtd1n late1 p2 vss vss sg13_lv_nmos w=0.3u l=0.9u $ 0.37 ns a stage, nearly flat over corners
-xtd1p late1 p2 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xtd2n late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.9u
-xtd2p late2 late1 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xtd3n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.9u
-xtd3p late3 late2 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xtd4n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.9u
-xtd4p late4 late3 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xtd5n late5 late4 vss vss sg13_lv_nmos w=0.3u l=0.9u
-xtd5p late5 late4 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xtd6n late late5 vss vss sg13_lv_nmos w=0.3u l=0.9u
-xtd6p late late5 vdd vdd sg13_lv_pmos w=0.6u l=0.9u
-xton1 timeoutb p2 tox vss sg13_lv_nmos w=0.5u l=0.13u
-xton2 tox late vss vss sg13_lv_nmos w=0.5u l=0.13u
-xtop1 timeoutb p2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-xtop2 timeoutb late vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* An RC delay, because a chain of long-channel inverters overshoots vdd by
+* 0.3 V on the 100 ps p2 edge. The pmos resets it at once when p2 falls.
+xtdp delayed p2 vdd vdd sg13_lv_pmos w=1u l=0.13u $ 100 fF back up within 0.3 ns
+xtdn discharge p2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtdr discharge delayed vss rppd w=0.5u l=40u $ 21 k
+xtdc delayed vss cap_cmim w=8u l=8u $ 100 fF, 2.1 ns
+xtln late delayed vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtlp late delayed vdd vdd sg13_lv_pmos w=1u l=0.13u
+xtbn timeoutb late vss vss sg13_lv_nmos w=0.5u l=0.13u
+xtbp timeoutb late vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * all ready
 xlowreadyn1 lowreadyb ready1 lowreadyx vss sg13_lv_nmos w=2u l=0.13u
@@ -51,15 +45,21 @@ xenn1 enableb p2 enx vss sg13_lv_nmos w=2u l=0.13u
 xenn2 enx readyi vss vss sg13_lv_nmos w=2u l=0.13u
 xenp1 enableb p2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xenp2 enableb readyi vdd vdd sg13_lv_pmos w=2u l=0.13u
-xeon enable enableb vss vss sg13_lv_nmos w=3u l=0.13u $ twelve gate inputs
+xeon enable enableb vss vss sg13_lv_nmos w=3u l=0.13u $ twelve pmos gates and the footer
 xeop enable enableb vdd vdd sg13_lv_pmos w=6u l=0.13u
+
+* shared footer of the twelve line gates
+* The footer node is held at vdd until enable, and the interlock input sits
+* on top of each stack. No stack node then floats in p1, and none is kicked
+* below vss when the gate that stays off sees its interlock fall.
+xfoot foot enable vss vss sg13_lv_nmos w=12u l=0.13u $ six stacks discharge through it at once
+xfootp foot enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * half unit 1
 xtb1n tb1 t1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb1p tb1 t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup1n1 up1n enable up1x vss sg13_lv_nmos w=2u l=0.13u
-xup1n2 up1x t1 up1y vss sg13_lv_nmos w=2u l=0.13u
-xup1n3 up1y dnb1 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup1n1 up1n dnb1 up1x vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup1n2 up1x t1 foot vss sg13_lv_nmos w=2u l=0.13u
 xup1p1 up1n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup1p2 up1n t1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup1p3 up1n dnb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -67,9 +67,8 @@ xup1dn up1 up1n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup1dp up1 up1n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb1dn upb1 up1 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb1dp upb1 up1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn1n1 dn1n enable dn1x vss sg13_lv_nmos w=2u l=0.13u
-xdn1n2 dn1x tb1 dn1y vss sg13_lv_nmos w=2u l=0.13u
-xdn1n3 dn1y upb1 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn1n1 dn1n upb1 dn1x vss sg13_lv_nmos w=2u l=0.13u
+xdn1n2 dn1x tb1 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn1p1 dn1n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn1p2 dn1n tb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn1p3 dn1n upb1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -81,9 +80,8 @@ xdnb1dp dnb1 dn1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * half unit 2
 xtb2n tb2 t2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb2p tb2 t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup2n1 up2n enable up2x vss sg13_lv_nmos w=2u l=0.13u
-xup2n2 up2x t2 up2y vss sg13_lv_nmos w=2u l=0.13u
-xup2n3 up2y dnb2 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup2n1 up2n dnb2 up2x vss sg13_lv_nmos w=2u l=0.13u
+xup2n2 up2x t2 foot vss sg13_lv_nmos w=2u l=0.13u
 xup2p1 up2n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup2p2 up2n t2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup2p3 up2n dnb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -91,9 +89,8 @@ xup2dn up2 up2n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup2dp up2 up2n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb2dn upb2 up2 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb2dp upb2 up2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn2n1 dn2n enable dn2x vss sg13_lv_nmos w=2u l=0.13u
-xdn2n2 dn2x tb2 dn2y vss sg13_lv_nmos w=2u l=0.13u
-xdn2n3 dn2y upb2 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn2n1 dn2n upb2 dn2x vss sg13_lv_nmos w=2u l=0.13u
+xdn2n2 dn2x tb2 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn2p1 dn2n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn2p2 dn2n tb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn2p3 dn2n upb2 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -105,9 +102,8 @@ xdnb2dp dnb2 dn2 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * half unit 3
 xtb3n tb3 t3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb3p tb3 t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup3n1 up3n enable up3x vss sg13_lv_nmos w=2u l=0.13u
-xup3n2 up3x t3 up3y vss sg13_lv_nmos w=2u l=0.13u
-xup3n3 up3y dnb3 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup3n1 up3n dnb3 up3x vss sg13_lv_nmos w=2u l=0.13u
+xup3n2 up3x t3 foot vss sg13_lv_nmos w=2u l=0.13u
 xup3p1 up3n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup3p2 up3n t3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup3p3 up3n dnb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -115,9 +111,8 @@ xup3dn up3 up3n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup3dp up3 up3n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb3dn upb3 up3 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb3dp upb3 up3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn3n1 dn3n enable dn3x vss sg13_lv_nmos w=2u l=0.13u
-xdn3n2 dn3x tb3 dn3y vss sg13_lv_nmos w=2u l=0.13u
-xdn3n3 dn3y upb3 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn3n1 dn3n upb3 dn3x vss sg13_lv_nmos w=2u l=0.13u
+xdn3n2 dn3x tb3 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn3p1 dn3n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn3p2 dn3n tb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn3p3 dn3n upb3 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -129,9 +124,8 @@ xdnb3dp dnb3 dn3 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * half unit 4
 xtb4n tb4 t4 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb4p tb4 t4 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup4n1 up4n enable up4x vss sg13_lv_nmos w=2u l=0.13u
-xup4n2 up4x t4 up4y vss sg13_lv_nmos w=2u l=0.13u
-xup4n3 up4y dnb4 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup4n1 up4n dnb4 up4x vss sg13_lv_nmos w=2u l=0.13u
+xup4n2 up4x t4 foot vss sg13_lv_nmos w=2u l=0.13u
 xup4p1 up4n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup4p2 up4n t4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup4p3 up4n dnb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -139,9 +133,8 @@ xup4dn up4 up4n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup4dp up4 up4n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb4dn upb4 up4 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb4dp upb4 up4 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn4n1 dn4n enable dn4x vss sg13_lv_nmos w=2u l=0.13u
-xdn4n2 dn4x tb4 dn4y vss sg13_lv_nmos w=2u l=0.13u
-xdn4n3 dn4y upb4 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn4n1 dn4n upb4 dn4x vss sg13_lv_nmos w=2u l=0.13u
+xdn4n2 dn4x tb4 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn4p1 dn4n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn4p2 dn4n tb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn4p3 dn4n upb4 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -153,9 +146,8 @@ xdnb4dp dnb4 dn4 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * half unit 5
 xtb5n tb5 t5 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb5p tb5 t5 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup5n1 up5n enable up5x vss sg13_lv_nmos w=2u l=0.13u
-xup5n2 up5x t5 up5y vss sg13_lv_nmos w=2u l=0.13u
-xup5n3 up5y dnb5 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup5n1 up5n dnb5 up5x vss sg13_lv_nmos w=2u l=0.13u
+xup5n2 up5x t5 foot vss sg13_lv_nmos w=2u l=0.13u
 xup5p1 up5n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup5p2 up5n t5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup5p3 up5n dnb5 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -163,9 +155,8 @@ xup5dn up5 up5n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup5dp up5 up5n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb5dn upb5 up5 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb5dp upb5 up5 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn5n1 dn5n enable dn5x vss sg13_lv_nmos w=2u l=0.13u
-xdn5n2 dn5x tb5 dn5y vss sg13_lv_nmos w=2u l=0.13u
-xdn5n3 dn5y upb5 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn5n1 dn5n upb5 dn5x vss sg13_lv_nmos w=2u l=0.13u
+xdn5n2 dn5x tb5 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn5p1 dn5n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn5p2 dn5n tb5 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn5p3 dn5n upb5 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -177,9 +168,8 @@ xdnb5dp dnb5 dn5 vdd vdd sg13_lv_pmos w=2u l=0.13u
 * half unit 6
 xtb6n tb6 t6 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xtb6p tb6 t6 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xup6n1 up6n enable up6x vss sg13_lv_nmos w=2u l=0.13u
-xup6n2 up6x t6 up6y vss sg13_lv_nmos w=2u l=0.13u
-xup6n3 up6y dnb6 vss vss sg13_lv_nmos w=2u l=0.13u $ waits for the other pair to be off
+xup6n1 up6n dnb6 up6x vss sg13_lv_nmos w=2u l=0.13u
+xup6n2 up6x t6 foot vss sg13_lv_nmos w=2u l=0.13u
 xup6p1 up6n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup6p2 up6n t6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xup6p3 up6n dnb6 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -187,9 +177,8 @@ xup6dn up6 up6n vss vss sg13_lv_nmos w=1.5u l=0.13u $ 20 fF of switch gates and 
 xup6dp up6 up6n vdd vdd sg13_lv_pmos w=3u l=0.13u
 xupb6dn upb6 up6 vss vss sg13_lv_nmos w=1u l=0.13u
 xupb6dp upb6 up6 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xdn6n1 dn6n enable dn6x vss sg13_lv_nmos w=2u l=0.13u
-xdn6n2 dn6x tb6 dn6y vss sg13_lv_nmos w=2u l=0.13u
-xdn6n3 dn6y upb6 vss vss sg13_lv_nmos w=2u l=0.13u
+xdn6n1 dn6n upb6 dn6x vss sg13_lv_nmos w=2u l=0.13u
+xdn6n2 dn6x tb6 foot vss sg13_lv_nmos w=2u l=0.13u
 xdn6p1 dn6n enable vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn6p2 dn6n tb6 vdd vdd sg13_lv_pmos w=1u l=0.13u
 xdn6p3 dn6n upb6 vdd vdd sg13_lv_pmos w=1u l=0.13u
