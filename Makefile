@@ -10,7 +10,7 @@ all: check
 # the stage at one corner, residue cycle by cycle
 sim:
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
-	@grep -h '^# cycle' build/signoff/sicard.sim.stage/spec/stage/$(CORNER)/*.log
+	@grep -hE '^# (cycle|warm-up)' build/signoff/sicard.sim.stage/spec/stage/$(CORNER)/*.log
 
 # what CI runs
 check: test signoff

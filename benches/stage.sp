@@ -1,6 +1,7 @@
 SICARD stage: ten cycles of the worst-case sequence on transistors
 * Cycle k samples vin(k) in p1 and amplifies it in p2; the residue is read
 * just before p2 falls (48.9 ns into the cycle) and D from t1..t6 at 45 ns.
+* The first cycle only brings the stage out of its operating point.
 * benches/stage.tcl turns stage.dat and stage.cfg into the figures.
 
 .include ../circuits/bias.sp
@@ -34,19 +35,22 @@ vrefn refn_s 0 0.35
 rrefn refn_s refn 10
 xcrefn refn 0 cap_cmim w=115u l=115u
 
-* input sequence (differential, volts) with its D:
+* input sequence (differential, volts) with its D, after a warm-up cycle at
+* +0.49 V that is not judged:
 * -0.49 (-3)  +0.49 (+3)  -0.49 (-3)  0 (0)  +0.32 (+3, just above 5/8 Vref)
 * -0.22 (-2)  -0.15 (-1)  +0.10 (+1)  +0.29 (+2)  -0.30 (-2)
 * Each level steps in 100 ps at the start of its cycle, through 25 ohm a side.
-vinp inp_s 0 pwl(0 0.355
-+ 50n 0.355 50.1n 0.845 100n 0.845 100.1n 0.355 150n 0.355 150.1n 0.6
-+ 200n 0.6 200.1n 0.76 250n 0.76 250.1n 0.49 300n 0.49 300.1n 0.525
-+ 350n 0.525 350.1n 0.65 400n 0.65 400.1n 0.745 450n 0.745 450.1n 0.45)
+vinp inp_s 0 pwl(0 0.845
++ 50n 0.845 50.1n 0.355
++ 100n 0.355 100.1n 0.845 150n 0.845 150.1n 0.355 200n 0.355 200.1n 0.6
++ 250n 0.6 250.1n 0.76 300n 0.76 300.1n 0.49 350n 0.49 350.1n 0.525
++ 400n 0.525 400.1n 0.65 450n 0.65 450.1n 0.745 500n 0.745 500.1n 0.45)
 rinp inp_s inp 25
-vinn inn_s 0 pwl(0 0.845
-+ 50n 0.845 50.1n 0.355 100n 0.355 100.1n 0.845 150n 0.845 150.1n 0.6
-+ 200n 0.6 200.1n 0.44 250n 0.44 250.1n 0.71 300n 0.71 300.1n 0.675
-+ 350n 0.675 350.1n 0.55 400n 0.55 400.1n 0.455 450n 0.455 450.1n 0.75)
+vinn inn_s 0 pwl(0 0.355
++ 50n 0.355 50.1n 0.845
++ 100n 0.845 100.1n 0.355 150n 0.355 150.1n 0.845 200n 0.845 200.1n 0.6
++ 250n 0.6 250.1n 0.44 300n 0.44 300.1n 0.71 350n 0.71 350.1n 0.675
++ 400n 0.675 400.1n 0.55 450n 0.55 450.1n 0.455 500n 0.455 500.1n 0.75)
 rinn inn_s inn 25
 
 * phases from the p1 state at t = 0, 100 ps edges through 50 ohm
@@ -92,11 +96,11 @@ rcmn xdut.xcore.ampn xdut.cmfb 2G
 
 .control
 set num_threads=1
-tran 100p 500n 0 50p
+tran 100p 550n 0 50p
 
 * supply charge over the last eight cycles
-meas tran qvdd integ i(vdd) from=100n to=500n
-meas tran qvddh integ i(vddh) from=100n to=500n
+meas tran qvdd integ i(vdd) from=150n to=550n
+meas tran qvddh integ i(vddh) from=150n to=550n
 set vdd_now = $&vdd_level
 set vddh_now = $&vddh_level
 set charge_vdd = $&qvdd
@@ -109,7 +113,8 @@ set wr_vecnames
 wrdata stress.dat all
 wrdata stage.dat v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s)
 echo "period 50e-9" > stage.cfg
-echo "cycles 10" >> stage.cfg
+echo "cycles 11" >> stage.cfg
+echo "skip 1" >> stage.cfg
 echo "residue_at 48.9e-9" >> stage.cfg
 echo "decision_at 45e-9" >> stage.cfg
 echo "cm_from 44.9e-9" >> stage.cfg

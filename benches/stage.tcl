@@ -6,13 +6,14 @@
 #   stage.dat  ngspice wrdata with wr_singlescale and wr_vecnames: a header
 #              of names, then time and v(outp) v(outn) v(t1)..v(t6) v(inp_s)
 #              v(inn_s) a line
-#   stage.cfg  "key value" lines: period cycles residue_at decision_at
+#   stage.cfg  "key value" lines: period cycles skip residue_at decision_at
 #              cm_from vref vdd vddh charge_vdd charge_vddh charge_window
+# The first skip cycles are printed but not judged.
 # Cycle k samples the input held during its p1, so vin(k) is read at
 # k*period + residue_at/2; D(k) is the number of t lines above vdd/2 at
 # decision_at, less 3.
 
-set config_keys {period cycles residue_at decision_at cm_from vref vdd vddh
+set config_keys {period cycles skip residue_at decision_at cm_from vref vdd vddh
     charge_vdd charge_vddh charge_window}
 set columns {outp outn t1 t2 t3 t4 t5 t6 inp_s inn_s}
 
@@ -112,6 +113,7 @@ if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
 set config [read_config [file join $folder stage.cfg]]
 set data [read_data [file join $folder stage.dat]]
 dict with config {}
+if {$skip < 0 || $skip >= $cycles} { fail "skip $skip leaves no cycle to judge" }
 set times [dict get $data time]
 
 proc at {name t} {
@@ -130,22 +132,23 @@ for {set k 0} {$k < $cycles} {incr k} {
     foreach line {t1 t2 t3 t4 t5 t6} {
         if {[at $line [expr {$start + $decision_at}]] > $vdd / 2} { incr code }
     }
-    if {$code != [ideal_code $vin $vref]} { incr code_errors }
-
     set t [expr {$start + $residue_at}]
     set residue [expr {[at outp $t] - [at outn $t]}]
     set ideal [expr {4 * $vin - $code * $vref}]
     set error [expr {abs($residue - $ideal)}]
-    if {$error > $worst_error} { set worst_error $error }
-
     set cm_end [expr {([at outp $t] + [at outn $t]) / 2}]
     set t_cm [expr {$start + $cm_from}]
     set cm_start [expr {([at outp $t_cm] + [at outn $t_cm]) / 2}]
     set cm_step [expr {abs($cm_end - $cm_start)}]
-    if {$cm_step > $worst_cm} { set worst_cm $cm_step }
 
-    puts [format "# cycle %d: vin %+.4f V, D %+d, residue %+.5f V, ideal %+.5f V, error %.3f mV" \
-        [expr {$k + 1}] $vin $code $residue $ideal [expr {$error * 1e3}]]
+    set label [expr {$k < $skip ? "warm-up" : "cycle [expr {$k - $skip + 1}]"}]
+    puts [format "# %s: vin %+.4f V, D %+d, residue %+.5f V, ideal %+.5f V, error %.3f mV" \
+        $label $vin $code $residue $ideal [expr {$error * 1e3}]]
+    if {$k < $skip} continue
+
+    if {$code != [ideal_code $vin $vref]} { incr code_errors }
+    if {$error > $worst_error} { set worst_error $error }
+    if {$cm_step > $worst_cm} { set worst_cm $cm_step }
 }
 
 # supply charge is negative while a rail delivers it

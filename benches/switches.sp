@@ -108,7 +108,7 @@ icmfb cmfb_out 0 20u
 .param compare=0
 vcin cin 0 0.6
 vcinn cinn 0 0.6
-bcgate cgate 0 v = (v(cin) + {vdd}) * {1-compare}
+bcgate cgate 0 v = (v(cin) + {vdd}) * (1 - {compare})
 vcrefa crefa 0 0.85
 vcrefb crefb 0 0.35
 vcp1 cp1 0 {vdd*(1-compare)}

@@ -90,6 +90,9 @@ xmp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmn1 y a mid vss sg13_lv_nmos w=1u l=0.13u
 xmn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
+* With both inputs falling together the gates kick the stack node 0.3 V
+* below vss, so it carries a small MIM to hold the top device under 1.5 V.
+xcmid mid vss cap_cmim w=3.7u l=3.7u                         ; 20 fF
 .ends ota_nand
 
 .subckt ota_inv y a vdd vss

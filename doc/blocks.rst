@@ -68,6 +68,12 @@ upb, dnb    complements, for the PMOS refp switches
 ready       AND of the six comparators' ready, or the timeout after p2 rises
 ==========  ===============================================================
 
+Each comparator samples the input on eight MIM units and its reference on k
+units, resets both top plates to vdd in p1e and takes every bottom plate to
+vss in p2, so both sides present the same impedance to the latch. Two more
+units a side, driven from vss to vdd in p2, lift the top plates back toward
+the middle of the latch's input range.
+
 The refp switches are PMOS (gate on upb\ *j* on the positive side, dnb\ *j*
 on the negative side) and the refn switches NMOS (dn\ *j* positive, up\ *j*
 negative). Comparator j has the threshold (2j - 7)/8 of Vref, so t1 is the

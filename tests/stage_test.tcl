@@ -23,7 +23,7 @@ proc check {name condition} {
 # cm2 between 44.9 and 48.9 ns.
 proc write_case {folder args} {
     array set option {error1 0.0015 error2 -0.0007 cm1 0.0008 cm2 0.0003
-        swap 0 codes {2 -3} charge_vdd -1e-9 charge_vddh -6e-10 drop {} garble 0}
+        swap 0 codes {2 -3} charge_vdd -1e-9 charge_vddh -6e-10 drop {} garble 0 skip 0}
     array set option $args
     file mkdir $folder
 
@@ -58,7 +58,7 @@ proc write_case {folder args} {
     close $channel
 
     set channel [open [file join $folder stage.cfg] w]
-    foreach {key value} [list period 50e-9 cycles 2 residue_at 48.9e-9 decision_at 45e-9 \
+    foreach {key value} [list period 50e-9 cycles 2 skip $option(skip) residue_at 48.9e-9 decision_at 45e-9 \
             cm_from 44.9e-9 vref 0.5 vdd 1.2 vddh 3.3 charge_vdd $option(charge_vdd) \
             charge_vddh $option(charge_vddh) charge_window 400e-9] {
         if {$key ne $option(drop)} { puts $channel "$key $value" }
@@ -115,6 +115,15 @@ write_case $base/wrongcode codes {1 -3} error1 0.0004
 lassign [run $base/wrongcode] status figures output
 check "wrong code: counted once" [expr {[figure $figures code_errors] == 1}]
 check "wrong code: residue against own D" [near [figure $figures residue_error_mv] 0.7 0.002]
+
+# a warm-up cycle is printed and not judged
+write_case $base/warmup skip 1
+lassign [run $base/warmup] status figures output
+check "warm-up: only cycle 2 judged" [near [figure $figures residue_error_mv] 0.7 0.002]
+check "warm-up: its line is labelled" [regexp {warm-up: vin \+0.3000 V} $output]
+write_case $base/noskip skip 2
+lassign [run $base/noskip] status figures output
+check "nothing left to judge: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 
 # a rail that absorbs charge is no power figure
 write_case $base/sign charge_vdd 1e-9 charge_vddh 6e-10
