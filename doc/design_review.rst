@@ -120,7 +120,11 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
      - serious
      - The CMFB sense node and the error-pair gate are separate core ports
        (cms, cmg), joined in the stage, so the loop bench breaks the CMFB
-       line itself. The stage bench also reports how far the output common
-       mode still moves in the last 4 ns of p2.
+       line itself. A second common-mode path closes inside it through the
+       floating summing nodes and the input pair's common source, so the
+       margin is read where the return ratio crosses unit magnitude, as an
+       angle turned from its low-frequency phase. The stage bench also
+       reports how far the output common mode still moves in the last 4 ns
+       of p2.
      - loop bench: cm_phase_margin_deg >= 45 (project row); stage bench:
        cm_settling_error_mv (project row).

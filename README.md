@@ -30,9 +30,32 @@ what went wrong on the way in [doc/design_notes.rst](doc/design_notes.rst).
 
 Every figure below is from the schematic (transistors with estimated wire
 loads); nothing is drawn or extracted yet and no figure comes from a model.
-Each names the bench of `signoff/sicard.toml` and the corner that made it.
+Each was printed by the named bench of `signoff/sicard.toml` at the corner of
+its column, run by `signoff sim` on the commit that the README describes.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Bench |
+|---|---|---|---|---|---|---|
+| Residue error, replica output into 3 pF | 2 mV | 0.90 | 0.57 | 0.78 | **3.68** | stage |
+| Power from both rails at 20 MS/s | 12 mW | 7.61 | | | | stage |
+| Phase margin, switches and both followers in the loop | 55 deg | 73.1 | 75.3 | 71.3 | 68.4 | loop |
+| Loop crossover (project) | 64 MHz | 84.1 | 69.5 | 64.9 | 96.5 | loop |
+| Loop gain at 1 kHz | | 56.6 dB | 59.8 dB | 50.1 dB | 43.0 dB | loop |
+| CMFB margin at the CMFB line (project) | 45 deg | 50.7 | 50.6 | 53.7 | 49.2 | loop |
+| Bias start-up after the 10 us ramp | 1 us | 0 | 0 | 0 | 0 | startup |
+| Comparator offset, 3 sigma of 30 samples | 45 mV | 28.5 | 27.2 | 27.7 | 36.7 | comparator |
+| Input-referred noise (estimate) | 250 uV | 163 | 106 | 182 | 208 | noise |
+| Output common mode still moving in the last 4 ns (project) | 2 mV | 0.30 | 0.19 | **8.23** | 0.42 | stage |
+| Worst lv drain-source in the stage (project) | 1.5 V | 1.47 | 1.44 | 1.36 | 1.48 | stage |
+| Worst hv gate-source in the stage (project) | 3.3 V | 3.00 | 2.76 | 2.65 | 3.25 | stage |
+
+The figures in bold miss their limit and stand in the pending list. The
+stage bench runs eleven cycles of 50 ns: one warm-up cycle, then each D from
+-3 to 3, steps between the full-scale ends and a level just above +5/8 Vref,
+judged against the stage's own D just before p2 falls. All ten decisions are
+right at every corner. Every switch class's on-resistance (switches bench)
+and the rail sequencing with either rail first (sequence bench, worst lv pair
+1.43 V, follower outputs at most 0.85 V) meet the project's rows at all four
+corners.
 
 What is not met yet, and every part not built yet, is listed with its reason
 in [signoff/pending](signoff/pending), which CI prints.
@@ -62,4 +85,6 @@ with a message when ngspice, signoff or the kit is missing.
 
 ## Run time
 
-CPU_TIMES
+The typical stage deck (eleven cycles, about 850 MOS devices) takes 6.1
+minutes of CPU on one thread of a 2.0 GHz Xeon; the whole of CI took
+CI_WALL on 8 cores.
