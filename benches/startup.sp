@@ -49,61 +49,25 @@ iforce 0 xdut.ng pwl(0 0 5u 0 5.1u {force} 8u {force} 8.1u 0)
 
 .control
 save i(vota) v(vsink) v(vgb) i(vdd_ramp) i(vddh_ramp) v(xdut.start)
+set wr_singlescale
+set wr_vecnames
 
 * live reference
 alterparam force = 4u
 reset
 tran 10n 15u 0 20n
-let last = length(time) - 1
-let iref = i(vota)[last]
-let vsink_ref = v(vsink)[last]
-let vgb_ref = v(vgb)[last]
-let power = -(vdd_level * i(vdd_ramp)[last] + vddh_level * i(vddh_ramp)[last])
-set reference = ( $&iref $&vsink_ref $&vgb_ref $&power )
+let ibias = i(vota)
+let power = -(vdd_level * i(vdd_ramp) + vddh_level * i(vddh_ramp))
+wrdata startup_reference.dat ibias v(vsink) v(vgb) power v(xdut.start)
 
 * ramp alone
 alterparam force = 0
 reset
 tran 10n 15u 0 20n
-let iref = $reference[1]
-let vsink_ref = $reference[2]
-let vgb_ref = $reference[3]
-let power = $reference[4]
-let last = length(time) - 1
-let start_end = v(xdut.start)[last]
-
-* settling against the reference
-* A loop that never starts stays outside the band to the end and reads 5 us.
-let off_i = abs(i(vota) - iref) gt 0.02 * abs(iref)
-let off_s = abs(v(vsink) - vsink_ref) gt 0.02 * abs(vsink_ref)
-let off_g = abs(v(vgb) - vgb_ref) gt 0.02 * abs(vgb_ref)
-let off = off_i or off_s or off_g
-let delay = (vecmax(time * off) - 10u) * 1e6
-if delay lt 0
-  let delay = 0
-end
-
-* plausibility
-* The reference counts as live with ibias_ota at 10 to 40 uA, vsink at 0.7
-* to 1.3 V and vgb at 1.2 to 2.1 V. The start-up injector must be off at the
-* end of the ramp run (start node below 0.1 V). Otherwise delay_us = 99.
-let live = (iref gt 10u) and (iref lt 40u) and (vsink_ref gt 0.7) and (vsink_ref lt 1.3) and (vgb_ref gt 1.2) and (vgb_ref lt 2.1)
-if live eq 0
-  echo "reference run is not in its live window"
-  let delay = 99
-end
-if start_end gt 0.1
-  echo "start-up still injecting"
-  let delay = 99
-end
-
-let ibias = iref * 1e6
-let power_uw = power * 1e6
-echo "ibias_ua = $&ibias"
-echo "vsink_v = $&vsink_ref"
-echo "vgb_v = $&vgb_ref"
-echo "power_uw = $&power_uw"
-echo "delay_us = $&delay"
+let ibias = i(vota)
+let power = -(vdd_level * i(vdd_ramp) + vddh_level * i(vddh_ramp))
+wrdata startup_ramp.dat ibias v(vsink) v(vgb) power v(xdut.start)
+echo "ramp_end 10e-6" > startup.cfg
 .endc
 
 .end

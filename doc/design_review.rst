@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reading it against the
 specification, and a second reading later added two cases against the
-benches (11 and 12). Each row names the case that fails, how bad it is, what
+benches (10 and 11). Each row names the case that fails, how bad it is, what
 we changed, and the test or run that now covers it. A run named here is a
 bench of ``signoff/sicard.toml``; its figures are in the README.
 
@@ -112,8 +112,9 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
        the same deck with the loop forced live, requires that live current
        to lie in a stated window, and prints a failing figure if the ramp
        run never reaches it.
-     - startup bench at every corner; with the start-up injector removed it
-       fails at slow_cold (2.28 us).
+     - startup bench at every corner; with the start-up injector removed
+       (scratch copy of the bias) it fails at slow_cold with 2.28 us, and the
+       planted fault startup_injector_on_ng must fail it at every corner.
    * - 11
      - A common-mode probe at the follower outputs lies outside the CMFB
        loop and would show ample margin for a ringing CMFB.
