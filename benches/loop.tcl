@@ -25,35 +25,11 @@ proc fail {message} {
     exit 1
 }
 
-# columns by name, each complex value as {re im}
+source [file join [file dirname [info script]] records.tcl]
+
+# rows of {frequency value ...}, each value as {re im}
 proc read_complex {path names} {
-    if {[catch {open $path} channel]} { fail "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ne "frequency"} { fail "$path: the first column is not frequency" }
-    set places {}
-    foreach name $names {
-        set first [lsearch -exact $header $name]
-        if {$first < 0 || [lindex $header $first+1] ne $name} { fail "$path: no complex column $name" }
-        lappend places $first
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != [llength $header]} { fail "$path:$number: [llength $words] fields" }
-        foreach word $words {
-            if {![string is double -strict $word]} { fail "$path:$number: '$word' is no number" }
-        }
-        set row [list [lindex $words 0]]
-        foreach place $places {
-            lappend row [list [lindex $words $place] [lindex $words $place+1]]
-        }
-        lappend rows $row
-    }
+    set rows [read_table $path frequency $names 1]
     if {[llength $rows] < 3} { fail "$path: too few frequencies" }
     return $rows
 }
@@ -156,8 +132,7 @@ proc common {folder} {
     margin $frequencies $loop
 }
 
-set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
-if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+set folder [run_folder]
 
 lassign [differential $folder loop_dv.dat loop_di.dat] crossing phase_margin gain
 lassign [common $folder] cm_crossing cm_margin cm_gain

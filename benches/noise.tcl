@@ -19,8 +19,9 @@ proc fail {message} {
     exit 1
 }
 
-set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
-if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+source [file join [file dirname [info script]] records.tcl]
+
+set folder [run_folder]
 set path [file join $folder noise.cfg]
 if {[catch {open $path} channel]} { fail "cannot read $path" }
 set values [dict create]

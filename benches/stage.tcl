@@ -22,6 +22,8 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] records.tcl]
+
 proc is_number {text} {
     return [string is double -strict $text]
 }
@@ -48,36 +50,14 @@ proc read_config {path} {
 # time column and one list a named column
 proc read_data {path} {
     global columns
-    if {[catch {open $path} channel]} { fail "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    set index {}
+    set rows [read_table $path time [lmap name $columns { string cat v( $name ) }]]
+    if {[llength $rows] < 2} { fail "$path: no record" }
+    set data [dict create time [lmap row $rows { lindex $row 0 }]]
+    set place 0
     foreach name $columns {
-        set position [lsearch -exact $header "v($name)"]
-        if {$position < 0} { set position [lsearch -exact $header $name] }
-        if {$position < 0} { fail "$path: no column $name" }
-        lappend index $position
+        incr place
+        dict set data $name [lmap row $rows { lindex $row $place }]
     }
-
-    set data [dict create time {}]
-    foreach name $columns { dict set data $name {} }
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != [llength $header]} { fail "$path:$number: [llength $words] fields" }
-        foreach word $words {
-            if {![is_number $word]} { fail "$path:$number: '$word' is no number" }
-        }
-        dict lappend data time [lindex $words 0]
-        foreach name $columns position $index {
-            dict lappend data $name [lindex $words $position]
-        }
-    }
-    if {[llength [dict get $data time]] < 2} { fail "$path: no record" }
     return $data
 }
 
@@ -108,8 +88,7 @@ proc ideal_code {vin vref} {
     return $code
 }
 
-set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
-if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+set folder [run_folder]
 set config [read_config [file join $folder stage.cfg]]
 set data [read_data [file join $folder stage.dat]]
 dict with config {}

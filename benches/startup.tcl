@@ -21,37 +21,16 @@ proc fail {message} {
     exit 1
 }
 
+source [file join [file dirname [info script]] records.tcl]
+
 proc read_record {path} {
     global columns
-    if {[catch {open $path} channel]} { fail "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
-    set header [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $header 0] ne "time"} { fail "$path: the first column is not time" }
-    set places {}
-    foreach name $columns {
-        set place [lsearch -exact $header $name]
-        if {$place < 0} { fail "$path: no column $name" }
-        lappend places $place
-    }
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != [llength $header]} { fail "$path:$number: [llength $words] fields" }
-        foreach word $words {
-            if {![string is double -strict $word]} { fail "$path:$number: '$word' is no number" }
-        }
-        lappend rows [concat [lindex $words 0] [lmap place $places { lindex $words $place }]]
-    }
+    set rows [read_table $path time $columns]
     if {[llength $rows] < 2} { fail "$path: no record" }
     return $rows
 }
 
-set folder [expr {$argc > 0 ? [lindex $argv 0] : [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]}]
-if {$folder eq ""} { fail "no run folder: set SIGNOFF_DIR" }
+set folder [run_folder]
 set path [file join $folder startup.cfg]
 if {[catch {open $path} channel]} { fail "cannot read $path" }
 set words [regexp -all -inline {\S+} [read $channel]]

@@ -5,16 +5,8 @@
 # evenly between the two injections, Tv = Ti = 2T + 1, which the formula
 # combines back into T. A measurement that used Tv alone would see 2T + 1.
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] common.tcl]
 set script [file join $root benches loop.tcl]
-set passed 0
-set failed 0
-set pi [expr {acos(-1)}]
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} { incr passed } else { incr failed; puts "FAIL $name" }
-}
 
 proc cmul {a b} {
     lassign $a p q
@@ -81,21 +73,10 @@ proc write_break {folder kind voltages currents gain poles {sign 1} {mirror 0}} 
 
 proc run {folder} {
     global script
-    set status [catch {exec tclsh $script $folder 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list $status $figures]
+    lrange [run_post $script $folder] 0 1
 }
 
-proc near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} { return 0 }
-    return [expr {abs([dict get $figures $name] - $expected) <= $tolerance}]
-}
-
-set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] loop_test_[pid]]
-file delete -force $base
+set base [scratch_folder loop]
 file mkdir $base/known $base/unstable $base/clockwise
 
 # Known answers (worked out separately by bisection on |T| = 1):
@@ -154,6 +135,4 @@ close $channel
 lassign [run $base/shifted] status figures
 check "mismatched frequencies: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 
-file delete -force $base
-puts "loop: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish loop $base

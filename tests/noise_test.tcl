@@ -1,15 +1,8 @@
 #!/usr/bin/env tclsh
 # Tests of benches/noise.tcl on inputs with known answers
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] common.tcl]
 set script [file join $root benches noise.tcl]
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} { incr passed } else { incr failed; puts "FAIL $name" }
-}
 
 proc run {folder text} {
     global script
@@ -19,34 +12,23 @@ proc run {folder text} {
         puts -nonewline $channel $text
         close $channel
     }
-    set status [catch {exec tclsh $script $folder 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list $status $figures]
+    lrange [run_post $script $folder] 0 1
 }
 
-proc near {figures name expected} {
-    if {![dict exists $figures $name]} { return 0 }
-    return [expr {abs([dict get $figures $name] - $expected) < 0.01}]
-}
-
-set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] noise_test_[pid]]
-file delete -force $base
+set base [scratch_folder noise]
 
 # ratio 0.2 gives C_P / C_S = 0.25: sample 100 + 0.25 x 80 = 120 uV,
 # amplify 400 / 4 = 100 uV, total hypot(120, 100) = 156.205 uV
 lassign [run $base/known "sample_charge 100e-6\nsample_sum 80e-6\nratio 0.2\namplify_out 400e-6\ngain 4\n"] status figures
 check "known: runs" [expr {$status == 0}]
-check "known: sample 120 uV" [near $figures sample_uvrms 120.0]
-check "known: amplify 100 uV" [near $figures amplify_uvrms 100.0]
-check "known: total 156.205 uV" [near $figures input_uvrms 156.205]
+check "known: sample 120 uV" [near $figures sample_uvrms 120.0 0.01]
+check "known: amplify 100 uV" [near $figures amplify_uvrms 100.0 0.01]
+check "known: total 156.205 uV" [near $figures input_uvrms 156.205 0.01]
 
 # the larger phase in the other order: amplify 200 uV, sample 50 uV
 lassign [run $base/other "sample_charge 50e-6\nsample_sum 0\nratio 0.25\namplify_out 800e-6\ngain 4\n"] status figures
-check "other order: total 206.155 uV" [near $figures input_uvrms 206.155]
-check "other order: no parasitic at ratio 1/4" [near $figures sample_uvrms 50.0]
+check "other order: total 206.155 uV" [near $figures input_uvrms 206.155 0.01]
+check "other order: no parasitic at ratio 1/4" [near $figures sample_uvrms 50.0 0.01]
 
 # a ratio above 1/4 would need a negative parasitic capacitance
 lassign [run $base/ratio "sample_charge 1e-6\nsample_sum 1e-6\nratio 0.3\namplify_out 1e-6\ngain 4\n"] status figures
@@ -60,6 +42,4 @@ check "missing key: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 lassign [run $base/garbled "sample_charge 1e-6\nsample_sum x1\nratio 0.2\namplify_out 1e-6\ngain 4\n"] status figures
 check "garbled number: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 
-file delete -force $base
-puts "noise: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish noise $base

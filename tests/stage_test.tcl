@@ -1,20 +1,8 @@
 #!/usr/bin/env tclsh
 # Tests of benches/stage.tcl on records with known answers
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] common.tcl]
 set script [file join $root benches stage.tcl]
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
 
 # two cycles of 50 ns. vin 0.30 V (D = +2, ideal residue 0.200 V) and then
 # -0.49 V (D = -3, ideal -0.460 V). The t lines hold the decision only from
@@ -68,12 +56,7 @@ proc write_case {folder args} {
 
 proc run {folder} {
     global script
-    set status [catch {exec tclsh $script $folder 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list $status $figures $output]
+    run_post $script $folder
 }
 
 proc figure {figures name} {
@@ -81,45 +64,39 @@ proc figure {figures name} {
     return NaN
 }
 
-proc near {value expected tolerance} {
-    if {![string is double -strict $value] || $value ne $value} { return 0 }
-    return [expr {abs($value - $expected) <= $tolerance}]
-}
-
-set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] stage_test_[pid]]
-file delete -force $base
+set base [scratch_folder stage]
 
 # known answers
 write_case $base/known
 lassign [run $base/known] status figures output
 check "known: runs" [expr {$status == 0}]
-check "known: worst residue error 1.5 mV" [near [figure $figures residue_error_mv] 1.5 0.002]
+check "known: worst residue error 1.5 mV" [near $figures residue_error_mv 1.5 0.002]
 check "known: no code error" [expr {[figure $figures code_errors] == 0}]
-check "known: common-mode step 0.8 mV" [near [figure $figures cm_settling_error_mv] 0.8 0.002]
-check "known: power 3.0 + 4.95 mW" [near [figure $figures power_mw] 7.95 0.001]
+check "known: common-mode step 0.8 mV" [near $figures cm_settling_error_mv 0.8 0.002]
+check "known: power 3.0 + 4.95 mW" [near $figures power_mw 7.95 0.001]
 check "known: cycle lines name D" [regexp {cycle 1: vin \+0.3000 V, D \+2} $output]
 
 # the worst picked in both orders
 write_case $base/reversed error1 -0.0007 error2 0.0015 cm1 0.0003 cm2 -0.0008
 lassign [run $base/reversed] status figures output
-check "reversed: worst residue error 1.5 mV" [near [figure $figures residue_error_mv] 1.5 0.002]
-check "reversed: common-mode step 0.8 mV" [near [figure $figures cm_settling_error_mv] 0.8 0.002]
+check "reversed: worst residue error 1.5 mV" [near $figures residue_error_mv 1.5 0.002]
+check "reversed: common-mode step 0.8 mV" [near $figures cm_settling_error_mv 0.8 0.002]
 
 # swapped outputs must show as a large error, not pass
 write_case $base/swapped swap 1
 lassign [run $base/swapped] status figures output
-check "swapped outputs: error of about 2 x 0.46 V" [near [figure $figures residue_error_mv] 921.4 1.0]
+check "swapped outputs: error of about 2 x 0.46 V" [near $figures residue_error_mv 921.4 1.0]
 
 # a wrong decision is judged against the stage's own D and counted
 write_case $base/wrongcode codes {1 -3} error1 0.0004
 lassign [run $base/wrongcode] status figures output
 check "wrong code: counted once" [expr {[figure $figures code_errors] == 1}]
-check "wrong code: residue against own D" [near [figure $figures residue_error_mv] 0.7 0.002]
+check "wrong code: residue against own D" [near $figures residue_error_mv 0.7 0.002]
 
 # a warm-up cycle is printed and not judged
 write_case $base/warmup skip 1
 lassign [run $base/warmup] status figures output
-check "warm-up: only cycle 2 judged" [near [figure $figures residue_error_mv] 0.7 0.002]
+check "warm-up: only cycle 2 judged" [near $figures residue_error_mv 0.7 0.002]
 check "warm-up: its line is labelled" [regexp {warm-up: vin \+0.3000 V} $output]
 write_case $base/noskip skip 2
 lassign [run $base/noskip] status figures output
@@ -141,6 +118,4 @@ write_case $base/garbled garble 1
 lassign [run $base/garbled] status figures output
 check "garbled number: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 
-file delete -force $base
-puts "stage: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish stage $base

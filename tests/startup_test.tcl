@@ -1,15 +1,8 @@
 #!/usr/bin/env tclsh
 # Tests of benches/startup.tcl on records with known answers
 
-set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [info script]] common.tcl]
 set script [file join $root benches startup.tcl]
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} { incr passed } else { incr failed; puts "FAIL $name" }
-}
 
 # A record from 0 to 15 us in 10 ns steps. Each output rises along a ramp
 # and reaches its level at its own settling time; the start node is high
@@ -46,21 +39,10 @@ proc write_case {folder args} {
 
 proc run {folder} {
     global script
-    set status [catch {exec tclsh $script $folder 2>@1} output]
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
-    }
-    return [list $status $figures]
+    lrange [run_post $script $folder] 0 1
 }
 
-proc near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} { return 0 }
-    return [expr {abs([dict get $figures $name] - $expected) <= $tolerance}]
-}
-
-set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] startup_test_[pid]]
-file delete -force $base
+set base [scratch_folder startup]
 
 # vgb settles last, at 10.7 us; it is within 2 % from 0.98 of that, 10.486 us
 write_case $base/known
@@ -107,6 +89,4 @@ file mkdir $base/empty
 lassign [run $base/empty] status figures
 check "missing files: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 
-file delete -force $base
-puts "startup: $passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish startup $base
