@@ -87,4 +87,4 @@ with a message when ngspice, signoff or the kit is missing.
 
 The typical stage deck (eleven cycles, about 850 MOS devices) takes 6.1
 minutes of CPU on one thread of a 2.0 GHz Xeon; the whole of CI took
-about 6 minutes of wall time on 8 cores (349 s for `.ci/run` on a clean clone).
+about 7 minutes of wall time on 8 cores (397 s for `.ci/run` on a clean clone).
