@@ -32,14 +32,14 @@ xs2 d2 vsink 0 0 sg13_hv_nmos w=60u l=1u
 xs3 d3 vsink 0 0 sg13_hv_nmos w=120u l=1u
 xs4 d4 vsink 0 0 sg13_hv_nmos w=120u l=1u
 
-* vgb wire and switch junctions
-* The level shifters' vgb switches are taken as hv transmission gates of
-* 2u NMOS and 4u PMOS, held off with both junctions on vgb.
+* vgb: the core's 1 pF decoupling, wire, and the level shifters' off
+* transmission gates (4u NMOS, 12u PMOS) with both junctions on vgb
+xcgd vgb 0 cap_cmim w=26u l=26u
 xcgb vgb 0 cparasitic c=0.2p
-xgn1 vgb 0 vgb 0 sg13_hv_nmos w=2u l=0.45u
-xgn2 vgb 0 vgb 0 sg13_hv_nmos w=2u l=0.45u
-xgp1 vgb vddh vgb vddh sg13_hv_pmos w=4u l=0.45u
-xgp2 vgb vddh vgb vddh sg13_hv_pmos w=4u l=0.45u
+xgn1 vgb 0 vgb 0 sg13_hv_nmos w=4u l=0.45u
+xgn2 vgb 0 vgb 0 sg13_hv_nmos w=4u l=0.45u
+xgp1 vgb vddh vgb vddh sg13_hv_pmos w=12u l=0.45u
+xgp2 vgb vddh vgb vddh sg13_hv_pmos w=12u l=0.45u
 
 * live-state forcing
 * Only the reference run injects current, into the loop's NMOS diode from 5 to

@@ -100,7 +100,7 @@ xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmn y a vss vss sg13_lv_nmos w=1u l=0.13u
 .ends ota_inv
 
-* switches, kept as cells so that the switches bench sweeps these very devices
+* switches, kept as subcircuits so that the switches bench sweeps these very devices
 .subckt ota_fold_short a b gate vss
 xn a gate b vss sg13_lv_nmos w=4u l=0.13u
 .ends ota_fold_short
