@@ -63,18 +63,21 @@ voff off 0 0
 von on 0 {vdd}
 
 * blocks
-xbias vdd vddh 0 vcm ibias vsink vgb bias
+xbias vdd vddh 0 vcm ibias vsink vgb vddoff bias
 xbsp inp gbp p1 vdd 0 bootstrap_switch
 xbsn inn gbn p1 vdd 0 bootstrap_switch
 xmdac inp inn sump sumn fbmp fbmn refp refn vcm_in gbp gbn up up up off off off upb upb upb on on on
 + off off off up up up on on on upb upb upb p1 p1e p2h vdd 0 mdac
-xdut sump sumn fbcp fbcn outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h cms cmg vdd vddh 0 core
+xdut sump sumn fbcp fbcn outp outn vcm_in vgb vddoff vsink ibias p1 p2 ready p1h p1hb p2h cms cmg vdd vddh 0 core
 
-* next-stage load: 3 pF behind a closed lv sampling switch
-xswp outp on loadp 0 sg13_lv_nmos w=20u l=0.13u
+* next-stage load as in the stage bench: 3 pF a side behind an hv switch on
+* p2h, reset to the opposite reference in p1
+xswp outp p2h loadp 0 sg13_hv_nmos w=20u l=0.45u
 xclp loadp 0 cap_cmim w=44.7u l=44.7u
-xswn outn on loadn 0 sg13_lv_nmos w=20u l=0.13u
+xrsp loadp p1h refn 0 sg13_hv_nmos w=10u l=0.45u
+xswn outn p2h loadn 0 sg13_hv_nmos w=20u l=0.45u
 xcln loadn 0 cap_cmim w=44.7u l=44.7u
+xrsn loadn p1h refp 0 sg13_hv_nmos w=10u l=0.45u
 
 * loop breaks, transparent at dc and in the transient
 vbp fbmp fbcp dc 0 ac 0
@@ -97,12 +100,13 @@ rhcn xdut.ampn cms 2G
 .control
 set num_threads=1
 
-* mid-p2 levels from one clocked cycle
+* mid-p2 levels from the second clocked cycle, since the first starts with
+* the bootstrap capacitors empty
 save v(sump) v(xdut.gatep) v(cms)
-tran 50p 40n
-meas tran tsum find v(sump) at=37n
-meas tran tgate find v(xdut.gatep) at=37n
-meas tran tcms find v(cms) at=37n
+tran 50p 90n
+meas tran tsum find v(sump) at=87n
+meas tran tgate find v(xdut.gatep) at=87n
+meas tran tcms find v(cms) at=87n
 set target_sum = $&tsum
 set target_gate = $&tgate
 set target_cms = $&tcms

@@ -48,12 +48,12 @@ voff off 0 0
 von on 0 {vdd}
 
 * blocks, D = 0 in the amplify state
-xbias vdd vddh 0 vcm ibias vsink vgb bias
+xbias vdd vddh 0 vcm ibias vsink vgb vddoff bias
 xbsp inp gbp p1 vdd 0 bootstrap_switch
 xbsn inn gbn p1 vdd 0 bootstrap_switch
 xmdac inp inn sump sumn fbp fbn refp refn vcm_in gbp gbn up up up off off off upb upb upb on on on
 + off off off up up up on on on upb upb upb p1 p1e p2h vdd 0 mdac
-xdut sump sumn fbc_p fbc_n outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h cmfb cmfb vdd vddh 0 core
+xdut sump sumn fbc_p fbc_n outp outn vcm_in vgb vddoff vsink ibias p1 p2 ready p1h p1hb p2h cmfb cmfb vdd vddh 0 core
 
 * capacitor-ratio probe between the followers and the feedback switches
 vratiop fbp fbc_p dc 0 ac 0

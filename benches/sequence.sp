@@ -26,25 +26,29 @@ xcrefn refn 0 cap_cmim w=115.5u l=115.5u
 * phases
 * A slow 2 us cycle, so that each rail ramp sees p1h high (follower gates
 * held by vgb alone) and low (gates left on the level-shift capacitors).
-* Each phase swings to its own rail as that rail ramps.
+* Each phase swings to its own rail as that rail ramps. Until vdd is within
+* 10 % of its level the phase source holds p1h and p2h at vss and p1hb at
+* vddh, because an hv switch on vddh with both of its sides near vss would
+* see the whole of vddh.
 vsample sample 0 pulse(0 1 50n 1n 1n 0.9u 2u)
 vamplify amplify 0 pulse(0 1 1.05u 1n 1n 0.9u 2u)
+bpowered powered 0 v = 0.5 * (1 + tanh((v(vdd) - {0.9 * vdd}) / 0.01))
 bp1 p1_source 0 v = v(sample) * v(vdd)
 rp1 p1_source p1 50
 bp2 p2_source 0 v = v(amplify) * v(vdd)
 rp2 p2_source p2 50
-bp1h p1h_source 0 v = v(sample) * v(vddh)
+bp1h p1h_source 0 v = v(sample) * v(vddh) * v(powered)
 rp1h p1h_source p1h 50
-bp1hb p1hb_source 0 v = (1 - v(sample)) * v(vddh)
+bp1hb p1hb_source 0 v = (1 - v(sample) * v(powered)) * v(vddh)
 rp1hb p1hb_source p1hb 50
-bp2h p2h_source 0 v = v(amplify) * v(vddh)
+bp2h p2h_source 0 v = v(amplify) * v(vddh) * v(powered)
 rp2h p2h_source p2h 50
 
 * bias and core
 .include ../circuits/core.sp
 * ready follows p2, so the amplifier is released as soon as p2 rises.
-xbias vdd vddh 0 vcm ibias vsink vgb bias
-xcore sump sumn fbp fbn outp outn vcm_in vgb vsink ibias p1 p2 p2 p1h p1hb p2h cm cm vdd vddh 0 core
+xbias vdd vddh 0 vcm ibias vsink vgb vddoff bias
+xcore sump sumn fbp fbn outp outn vcm_in vgb vddoff vsink ibias p1 p2 p2 p1h p1hb p2h cm cm vdd vddh 0 core
 
 * mdac stand-in
 * Cf from each fb to its summing node, the rest of the sampling array as
@@ -72,9 +76,7 @@ xinputn vdd outn tail 0 sg13_lv_nmos w=4u l=0.13u
 xtail tail p2 0 0 sg13_lv_nmos w=2u l=0.13u
 
 .control
-* Every node goes to stress.dat, one record a case, for benches/stress.tcl,
-* which also prints lv_max_v.
-echo worst lv > stress.opt
+* Every node goes to stress.dat, one record a case, for benches/stress.tcl.
 set wr_singlescale
 set wr_vecnames
 set peak_all = 0

@@ -36,19 +36,19 @@ rrefn refn_s refn 10
 xcrefn refn 0 cap_cmim w=115u l=115u
 
 * input sequence (differential, volts) with its D, after a warm-up cycle at
-* +0.49 V that is not judged:
-* -0.49 (-3)  +0.49 (+3)  -0.49 (-3)  0 (0)  +0.32 (+3, just above 5/8 Vref)
+* +0.499 V that is not judged:
+* -0.499 (-3)  +0.499 (+3)  -0.499 (-3)  0 (0)  +0.32 (+3, just above 5/8 Vref)
 * -0.22 (-2)  -0.15 (-1)  +0.10 (+1)  +0.29 (+2)  -0.30 (-2)
 * Each level steps in 100 ps at the start of its cycle, through 25 ohm a side.
-vinp inp_s 0 pwl(0 0.845
-+ 50n 0.845 50.1n 0.355
-+ 100n 0.355 100.1n 0.845 150n 0.845 150.1n 0.355 200n 0.355 200.1n 0.6
+vinp inp_s 0 pwl(0 0.8495
++ 50n 0.8495 50.1n 0.3505
++ 100n 0.3505 100.1n 0.8495 150n 0.8495 150.1n 0.3505 200n 0.3505 200.1n 0.6
 + 250n 0.6 250.1n 0.76 300n 0.76 300.1n 0.49 350n 0.49 350.1n 0.525
 + 400n 0.525 400.1n 0.65 450n 0.65 450.1n 0.745 500n 0.745 500.1n 0.45)
 rinp inp_s inp 25
-vinn inn_s 0 pwl(0 0.355
-+ 50n 0.355 50.1n 0.845
-+ 100n 0.845 100.1n 0.355 150n 0.355 150.1n 0.845 200n 0.845 200.1n 0.6
+vinn inn_s 0 pwl(0 0.3505
++ 50n 0.3505 50.1n 0.8495
++ 100n 0.8495 100.1n 0.3505 150n 0.3505 150.1n 0.8495 200n 0.8495 200.1n 0.6
 + 250n 0.6 250.1n 0.44 300n 0.44 300.1n 0.71 350n 0.71 350.1n 0.675
 + 400n 0.675 400.1n 0.55 450n 0.55 450.1n 0.455 500n 0.455 500.1n 0.75)
 rinn inn_s inn 25
@@ -118,6 +118,7 @@ echo "skip 1" >> stage.cfg
 echo "residue_at 48.9e-9" >> stage.cfg
 echo "decision_at 45e-9" >> stage.cfg
 echo "cm_from 44.9e-9" >> stage.cfg
+echo "settle_from 45.9e-9" >> stage.cfg
 echo "vref 0.5" >> stage.cfg
 echo "vdd $vdd_now" >> stage.cfg
 echo "vddh $vddh_now" >> stage.cfg

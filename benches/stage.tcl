@@ -7,14 +7,15 @@
 #              of names, then time and v(outp) v(outn) v(t1)..v(t6) v(inp_s)
 #              v(inn_s) a line
 #   stage.cfg  "key value" lines: period cycles skip residue_at decision_at
-#              cm_from vref vdd vddh charge_vdd charge_vddh charge_window
+#              cm_from settle_from vref vdd vddh charge_vdd charge_vddh
+#              charge_window
 # The first skip cycles are printed but not judged.
 # Cycle k samples the input held during its p1, so vin(k) is read at
 # k*period + residue_at/2; D(k) is the number of t lines above vdd/2 at
 # decision_at, less 3.
 
-set config_keys {period cycles skip residue_at decision_at cm_from vref vdd vddh
-    charge_vdd charge_vddh charge_window}
+set config_keys {period cycles skip residue_at decision_at cm_from settle_from vref
+    vdd vddh charge_vdd charge_vddh charge_window}
 set columns {outp outn t1 t2 t3 t4 t5 t6 inp_s inn_s}
 
 proc fail {message} {
@@ -102,6 +103,7 @@ proc at {name t} {
 
 set worst_error 0.0
 set worst_cm 0.0
+set worst_drift 0.0
 set code_errors 0
 for {set k 0} {$k < $cycles} {incr k} {
     set start [expr {$k * $period}]
@@ -119,6 +121,8 @@ for {set k 0} {$k < $cycles} {incr k} {
     set t_cm [expr {$start + $cm_from}]
     set cm_start [expr {([at outp $t_cm] + [at outn $t_cm]) / 2}]
     set cm_step [expr {abs($cm_end - $cm_start)}]
+    set t_settle [expr {$start + $settle_from}]
+    set drift [expr {abs($residue - ([at outp $t_settle] - [at outn $t_settle]))}]
 
     set label [expr {$k < $skip ? "warm-up" : "cycle [expr {$k - $skip + 1}]"}]
     puts [format "# %s: vin %+.4f V, D %+d, residue %+.5f V, ideal %+.5f V, error %.3f mV" \
@@ -128,6 +132,7 @@ for {set k 0} {$k < $cycles} {incr k} {
     if {$code != [ideal_code $vin $vref]} { incr code_errors }
     if {$error > $worst_error} { set worst_error $error }
     if {$cm_step > $worst_cm} { set worst_cm $cm_step }
+    if {$drift > $worst_drift} { set worst_drift $drift }
 }
 
 # supply charge is negative while a rail delivers it
@@ -137,4 +142,5 @@ if {$power <= 0} { fail "the rails deliver no power ($power W)" }
 puts [format "residue_error_mv = %.4f" [expr {$worst_error * 1e3}]]
 puts "code_errors = $code_errors"
 puts [format "cm_settling_error_mv = %.4f" [expr {$worst_cm * 1e3}]]
+puts [format "residue_drift_mv = %.4f" [expr {$worst_drift * 1e3}]]
 puts [format "power_mw = %.4f" [expr {$power * 1e3}]]

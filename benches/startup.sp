@@ -15,7 +15,7 @@ vcm_source vcm_level 0 0.6
 rcm vcm_level vcm 10
 xcvcm vcm 0 cap_cmim w=115.5u l=115.5u
 
-xdut vdd vddh 0 vcm ibias_ota vsink vgb bias
+xdut vdd vddh 0 vcm ibias_ota vsink vgb vddoff bias
 
 * ota diode
 vota vdd ota_supply 0

@@ -86,7 +86,7 @@ vamp_source vamp 0 0.6
 vgb_source vgb 0 1.6
 vp1h p1h 0 {vddh}
 vp1hb p1hb 0 0
-xshift shift_amp shift_gate vamp vgb p1h p1hb vddh 0 level_shifter
+xshift shift_amp shift_gate vamp vgb 0 p1h p1hb vddh 0 level_shifter
 ishift_amp shift_amp 0 20u
 ishift_gate shift_gate 0 20u
 

@@ -1,6 +1,6 @@
 * constant-gm bias for both rails
 
-.subckt bias vdd vddh vss vcm ibias_ota vsink vgb
+.subckt bias vdd vddh vss vcm ibias_ota vsink vgb vddoff
 
 * constant-gm loop
 * The gm device is an lv PMOS like the ota input pair. Over the four corners
@@ -42,13 +42,18 @@ xpg vgb ph vddh vddh sg13_hv_pmos w=15u l=1u ng=15   ; fifteen fingers, 37.5 uA
 xds vsink vsink vss vss sg13_hv_nmos w=5u l=1u       ; one follower sink finger
 xdg vgb vgb vcm vss sg13_hv_nmos w=5u l=0.45u ng=1   ; follower density, source on vcm
 
-* vgb held low without vdd
-* xu1 and the clamp keep every gate here below 3.3 V with vddh alone at 3.6 V.
+* vddh alone
+* With vdd absent the follower drains sit at vddh while their gates would
+* drift near vss. vddoff then rises to three Vgs and turns on a keeper in each
+* level shifter, which ties the follower gate to vgb. xinj meanwhile draws a
+* small reference from ph, so xpg keeps vgb one diode above vcm (now 0 V)
+* and the sinks stay biased. Once vdd is up, vddoff falls to vss.
 xu1 pu pu vddh vddh sg13_hv_pmos w=0.5u l=2u         ; diode drop ahead of xu2
-xu2 off vdd pu vddh sg13_hv_pmos w=0.5u l=20u        ; weak pull-up, 0.06 uA with vdd up
-xdn off vdd vss vss sg13_hv_nmos w=1u l=0.45u        ; overrides xu2 once vdd passes 0.4 to 0.7 V
-xpd vgb off vss vss sg13_hv_nmos w=1u l=0.45u        ; small, only fights leakage
-xcl1 off off cl vss sg13_hv_nmos w=0.5u l=1u         ; clamp, two Vgs
-xcl2 cl cl vss vss sg13_hv_nmos w=0.5u l=1u
+xu2 vddoff vdd pu vddh sg13_hv_pmos w=0.5u l=20u     ; weak pull-up, 0.06 uA with vdd up
+xdn vddoff vdd vss vss sg13_hv_nmos w=1u l=0.45u     ; overrides xu2 once vdd passes 0.4 to 0.7 V
+xinj ph vddoff vss vss sg13_hv_nmos w=0.5u l=10u     ; 1 to 2 uA at 1.5 to 2.5 V on vddoff
+xcl1 vddoff vddoff cl vss sg13_hv_nmos w=0.5u l=1u   ; clamp, three Vgs
+xcl2 cl cl cl2 vss sg13_hv_nmos w=0.5u l=1u
+xcl3 cl2 cl2 vss vss sg13_hv_nmos w=0.5u l=1u
 
 .ends bias

@@ -7,10 +7,11 @@ set script [file join $root benches stage.tcl]
 # two cycles of 50 ns. vin 0.30 V (D = +2, ideal residue 0.200 V) and then
 # -0.49 V (D = -3, ideal -0.460 V). The t lines hold the decision only from
 # 26 to 49 ns, so a read at the wrong edge gives another D. The residue is
-# off by error1 and error2 at 48.9 ns, and the common mode moves by cm1 and
-# cm2 between 44.9 and 48.9 ns.
+# off by error1 and error2 at 48.9 ns, it still moves by drift1 and drift2
+# between 45.9 and 48.9 ns, and the common mode moves by cm1 and cm2 between
+# 44.9 and 48.9 ns.
 proc write_case {folder args} {
-    array set option {error1 0.0015 error2 -0.0007 cm1 0.0008 cm2 0.0003
+    array set option {error1 0.0015 error2 -0.0007 cm1 0.0008 cm2 0.0003 drift1 0.0002 drift2 -0.00012
         swap 0 codes {2 -3} charge_vdd -1e-9 charge_vddh -6e-10 drop {} garble 0 skip 0}
     array set option $args
     file mkdir $folder
@@ -18,6 +19,7 @@ proc write_case {folder args} {
     set vins {0.30 -0.49}
     set errors [list $option(error1) $option(error2)]
     set cms [list $option(cm1) $option(cm2)]
+    set drifts [list $option(drift1) $option(drift2)]
     set names {time v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s)}
     set channel [open [file join $folder stage.dat] w]
     puts $channel [join $names "  "]
@@ -29,6 +31,9 @@ proc write_case {folder args} {
         set code [lindex $option(codes) $k]
         set ideal [expr {4 * $vin - $code * 0.5}]
         set residue [expr {$ideal + [lindex $errors $k]}]
+        if {$local < 48.9e-9} {
+            set residue [expr {$residue - [lindex $drifts $k] * min(1.0, (48.9e-9 - $local) / 3e-9)}]
+        }
         if {$local < 25e-9} { set residue 0.0 }
         set cm [expr {0.6 + ($local > 44.9e-9 ? [lindex $cms $k] * ($local - 44.9e-9) / 4e-9 : 0)}]
         set outp [expr {$cm + $residue / 2}]
@@ -47,7 +52,7 @@ proc write_case {folder args} {
 
     set channel [open [file join $folder stage.cfg] w]
     foreach {key value} [list period 50e-9 cycles 2 skip $option(skip) residue_at 48.9e-9 decision_at 45e-9 \
-            cm_from 44.9e-9 vref 0.5 vdd 1.2 vddh 3.3 charge_vdd $option(charge_vdd) \
+            cm_from 44.9e-9 settle_from 45.9e-9 vref 0.5 vdd 1.2 vddh 3.3 charge_vdd $option(charge_vdd) \
             charge_vddh $option(charge_vddh) charge_window 400e-9] {
         if {$key ne $option(drop)} { puts $channel "$key $value" }
     }
@@ -73,14 +78,16 @@ check "known: runs" [expr {$status == 0}]
 check "known: worst residue error 1.5 mV" [near $figures residue_error_mv 1.5 0.002]
 check "known: no code error" [expr {[figure $figures code_errors] == 0}]
 check "known: common-mode step 0.8 mV" [near $figures cm_settling_error_mv 0.8 0.002]
+check "known: residue drift 0.2 mV" [near $figures residue_drift_mv 0.2 0.002]
 check "known: power 3.0 + 4.95 mW" [near $figures power_mw 7.95 0.001]
 check "known: cycle lines name D" [regexp {cycle 1: vin \+0.3000 V, D \+2} $output]
 
 # the worst picked in both orders
-write_case $base/reversed error1 -0.0007 error2 0.0015 cm1 0.0003 cm2 -0.0008
+write_case $base/reversed error1 -0.0007 error2 0.0015 cm1 0.0003 cm2 -0.0008 drift1 -0.00012 drift2 0.0002
 lassign [run $base/reversed] status figures output
 check "reversed: worst residue error 1.5 mV" [near $figures residue_error_mv 1.5 0.002]
 check "reversed: common-mode step 0.8 mV" [near $figures cm_settling_error_mv 0.8 0.002]
+check "reversed: residue drift 0.2 mV" [near $figures residue_drift_mv 0.2 0.002]
 
 # swapped outputs must show as a large error, not pass
 write_case $base/swapped swap 1
