@@ -106,12 +106,16 @@ set vddh_now = $&vddh_level
 set charge_vdd = $&qvdd
 set charge_vddh = $&qvddh
 
-* every node at 100 ps for benches/stress.tcl, and the figures' own vectors
-linearize
+* the figures' own vectors, then every node for benches/stress.tcl. Both
+* keep the simulator's own time points, because the clock edges and the
+* comparator boost are shorter than any resampling step we could afford.
+* Five digits are plenty for stress and keep that record near 0.5 GB.
 set wr_singlescale
 set wr_vecnames
-wrdata stress.dat all
 wrdata stage.dat v(outp) v(outn) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(inp_s) v(inn_s)
+set numdgt = 4
+wrdata stress.dat all
+unset numdgt
 echo "period 50e-9" > stage.cfg
 echo "cycles 11" >> stage.cfg
 echo "skip 1" >> stage.cfg
