@@ -1,28 +1,57 @@
 # SICARD front stage
 SIGNOFF ?= signoff
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test signoff lock clean
+.PHONY: all sim check test layout plot signoff lock crossings clean
 
 all: check
 
 # the stage at one corner, residue cycle by cycle
-sim:
+sim: layout
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
 	@grep -hE '^# (cycle|warm-up)' build/signoff/sicard.sim.stage/spec/stage/$(CORNER)/*.log
 
 # what CI runs
-check: test signoff
+check: test layout signoff
 
 test:
 	tclsh tests/run.tcl
 
+# the drawn core, from the kit's PCells
+layout:
+	$(PYTHON) layout/core.py build/layout/core.gds
+
+plot: layout
+	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/core.toml
 
 lock:
 	$(SIGNOFF) lock
+
+# Each block's shortest bench once at the crossings of the specification's
+# ranges, outside CI; the whole stage at three of them. Run with make -j 4.
+# Every run is kept, misses too, and doc/crossings.rst is written from them.
+CROSSINGS := fast_hot_low fast_cold typical_hot slow_passives_low fast_passives_high
+CROSSING_BENCHES := startup switches sequence loop transfer noise comparator comparator_ready
+STAGE_CROSSINGS := fast_hot_low slow_passives_low typical_hot
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/done)) \
+	$(foreach corner,$(STAGE_CROSSINGS),build/crossings/stage/$(corner)/done)
+
+crossings: layout
+	rm -rf build/crossings
+	$(MAKE) $(CROSSING_RUNS)
+	tclsh doc/crossings.tcl build/crossings "$$(git rev-parse --short HEAD)" > doc/crossings.rst
+
+build/crossings/%/done:
+	@mkdir -p $(@D)
+	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+		--out $(@D) > $(@D).log 2>&1
+	@touch $@
 
 clean:
 	rm -rf build

@@ -113,8 +113,11 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
        to lie in a stated window, and prints a failing figure if the ramp
        run never reaches it.
      - startup bench at every corner; with the start-up injector removed
-       (scratch copy of the bias) it fails at slow_cold with 2.28 us, and the
-       planted fault startup_injector_on_ng must fail it at every corner.
+       (scratch copy of the bias) it fails at slow_cold with 2.28 us. The
+       planted fault startup_injector_on_ng fails it at typical and
+       slow_cold. At slow_hot and fast_hot the bias starts by leakage within
+       the ramp even with the injector on the wrong line (0 us), so the
+       fault is not seen there.
    * - 11
      - A common-mode probe at the follower outputs lies outside the CMFB
        loop and would show ample margin for a ringing CMFB.
