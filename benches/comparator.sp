@@ -1,8 +1,13 @@
-Comparator offset at the +5/8 threshold
+Comparator offset at its threshold, +k/8 of Vref
+* k = 5 unless a row sets it; k = 1 and 3 are the other two classes.
 
+.include ../circuits/comparator.sp
+.include ../circuits/subadc.sp
+
+.param k = 5
 .param vcm_in = 0.6
-.param vdiff = 0.3125
-.csparam threshold = 0.3125
+.param vdiff = {k/16}
+.csparam threshold = {k/16}
 .csparam span = 0.128
 
 * supply and references
@@ -35,7 +40,14 @@ rp1e p1e_level p1e 50
 vp2 p2_level 0 pulse(0 {vdd} 25n 100p 100p 23.9n 50n)
 rp2 p2_level p2 50
 
-xdut inp inn gbp gbn refp refn p1 p1e p2 outp outn ready vdd 0 comparator k=5
+* A .if in the deck itself is kept; only the cell netlist loses its conditions.
+.if (k == 1)
+xdut inp inn gbp gbn refp refn p1 p1e p2 outp outn ready vdd 0 comparator_k1
+.elseif (k == 3)
+xdut inp inn gbp gbn refp refn p1 p1e p2 outp outn ready vdd 0 comparator_k3
+.else
+xdut inp inn gbp gbn refp refn p1 p1e p2 outp outn ready vdd 0 comparator_k5
+.endif
 
 * decoder inputs and wire
 xlp outp 0 cparasitic c=5f
@@ -65,6 +77,7 @@ while step < 11
   let step = step + 1
 end
 let offset = ((low + high) / 2 - threshold) * 1000
+echo "threshold_v = $&threshold"
 echo "offset_mv = $&offset"
 .endc
 

@@ -35,6 +35,7 @@ SICARD switch on-resistance
 .include ../circuits/ota.sp
 .include ../circuits/level_shifter.sp
 .include ../circuits/comparator.sp
+.include ../circuits/subadc.sp
 
 vsupply vdd 0 {vdd}
 vsupplyh vddh 0 {vddh}
@@ -113,12 +114,12 @@ vcrefa crefa 0 0.85
 vcrefb crefb 0 0.35
 vcp1 cp1 0 {vdd*(1-compare)}
 vcp2 cp2 0 {vdd*compare}
-xcomp cin cinn cgate cgate crefa crefb cp1 cp1 cp2 cout coutn cready vdd 0 comparator k=5
-icin xcomp.botp 0 {5u*(1-2*compare)}
+xcomp cin cinn cgate cgate crefa crefb cp1 cp1 cp2 cout coutn cready vdd 0 comparator_k5
+icin xcomp.xcomparator.botp 0 {5u*(1-2*compare)}
 icref xcomp.refbotp 0 {5u*(1-compare)}
 
 .control
-save v(cin) v(xcomp.botp) v(crefb) v(xcomp.refbotp)
+save v(cin) v(xcomp.xcomparator.botp) v(crefb) v(xcomp.refbotp)
 save v(vamp) v(shift_amp) v(vgb) v(shift_gate) v(fold) v(fold_out) v(top) v(top_out) v(miller) v(miller_out) v(cmfb) v(cmfb_out)
 save v(in) v(sample) v(gate) v(refp) v(refp_plate) v(refn) v(refn_plate) v(vcm_in) v(reset_sum) v(fb) v(feedback_plate)
 
@@ -211,7 +212,7 @@ end
 
 * comparator input and reference switches in p1
 dc vcin 0.35 0.85 0.025
-let ron = (v(cin) - v(xcomp.botp)) / 5u
+let ron = (v(cin) - v(xcomp.xcomparator.botp)) / 5u
 let ron_cin = vecmax(ron)
 if (length(ron) eq 21) and (vecmin(ron) gt 0) and (ron_cin lt 1e6)
   echo "ron_comparator_input_ohm = $&ron_cin"
@@ -231,7 +232,7 @@ end
 alterparam compare=1
 reset
 op
-let ron_cbot = v(xcomp.botp) / 5u
+let ron_cbot = v(xcomp.xcomparator.botp) / 5u
 if (ron_cbot gt 0) and (ron_cbot lt 1e6)
   echo "ron_comparator_bottom_ohm = $&ron_cbot"
 else

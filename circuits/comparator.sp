@@ -1,5 +1,5 @@
 * Sub-ADC comparator
-.subckt comparator inp inn gbp gbn refa refb p1 p1e p2 outp outn ready vdd vss k=5
+.subckt comparator inp inn gbp gbn refa refb p1 p1e p2 outp outn ready topp topn refbotp refbotn vdd vss
 
 * local phases
 xp1n p1b p1 vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -22,15 +22,14 @@ xfip fire fireb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xbsn boost p2b vss vss sg13_lv_nmos w=2u l=0.13u $ 4 MIM units, fall under 50 ps
 xbsp boost p2b vdd vdd sg13_lv_pmos w=1u l=0.13u $ rise about 0.3 ns
 
-* inp network: 8 input units, k reference units, 2 boost units
+* inp network: 8 input units, 2 boost units
 * The 2 um MIM unit (6.3 fF) keeps the network about five times the preamp
 * gate, holds MIM mismatch under 2 mV and adds only 0.3 pF to each input
 * side for all six comparators.
 * The bottom plates drop from the input level to vss in p2, which would leave
 * the preamp gates near 0.5 V at slow_cold. The boost units lift them back.
-* The k reference units are one instance with m=k. The signoff netlister
-* drops .if blocks from a cell, which gave every comparator five units. The
-* copies share one mismatch draw, which overstates their mismatch a little.
+* The k reference units sit outside, in the threshold classes of subadc.sp,
+* between topp and refbotp (topn and refbotn).
 xsip botp gbp inp vss sg13_lv_nmos w=1u l=0.13u $ 100 ps into 8 units, light on the bootstrap
 xzip botp p2d vss vss sg13_lv_nmos w=3u l=0.13u $ settles before fire, kick-back path
 xcip1 topp botp cap_cmim w=2u l=2u
@@ -44,7 +43,6 @@ xcip8 topp botp cap_cmim w=2u l=2u
 xsrpn refbotp p1 refb vss sg13_lv_nmos w=0.3u l=0.13u $ refn through the nmos
 xsrpp refbotp p1b refb vdd sg13_lv_pmos w=0.6u l=0.13u $ refp through the pmos
 xzrp refbotp p2d vss vss sg13_lv_nmos w=3u l=0.13u $ same as the input side
-xcrp topp refbotp cap_cmim w=2u l=2u m={k}
 xcbp1 topp boost cap_cmim w=2u l=2u
 xcbp2 topp boost cap_cmim w=2u l=2u
 xrtp topp p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small charge injection
@@ -63,7 +61,6 @@ xcin8 topn botn cap_cmim w=2u l=2u
 xsrnn refbotn p1 refa vss sg13_lv_nmos w=0.3u l=0.13u
 xsrnp refbotn p1b refa vdd sg13_lv_pmos w=0.6u l=0.13u
 xzrn refbotn p2d vss vss sg13_lv_nmos w=3u l=0.13u
-xcrn topn refbotn cap_cmim w=2u l=2u m={k}
 xcbn1 topn boost cap_cmim w=2u l=2u
 xcbn2 topn boost cap_cmim w=2u l=2u
 xrtn topn p1eb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -105,9 +102,27 @@ xopp outp latpb vdd vdd sg13_lv_pmos w=2u l=0.13u
 xonn outn latnb vss vss sg13_lv_nmos w=1u l=0.13u
 xonp outn latnb vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* ready
-xrdn1 ready latpb rdx vss sg13_lv_nmos w=0.3u l=0.13u $ slow fall, the decoder stacks stay above vss
-xrdn2 rdx latnb vss vss sg13_lv_nmos w=0.3u l=0.13u
-xrdp1 ready latpb vdd vdd sg13_lv_pmos w=2u l=0.13u $ rising edge is the timed one
-xrdp2 ready latnb vdd vdd sg13_lv_pmos w=2u l=0.13u
+* ready once decided
+* Both sides rise together to about 0.7 V before they part, above the output
+* inverters' threshold, so ready must not be their OR. It needs one output
+* high and the other side below the low-threshold inverters, 0.45 to 0.50 V
+* over the corners, which the undecided level never reaches from above.
+xlpn lowp latp vss vss sg13_lv_nmos w=2u l=0.13u $ strong nmos, threshold near vtn
+xlpp lowp latp vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+xlnn lown latn vss vss sg13_lv_nmos w=2u l=0.13u
+xlnp lown latn vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* The low-threshold input sits on top of each nmos stack. It is high in
+* reset, so the stack node rests at decidedb and its fall at the start of p2
+* only pulls the node down from vdd. With the outputs on top the node rests
+* at vss and is kicked 0.3 V below it, nearly 1.5 V across the top device.
+xan1 decidedb lown ax vss sg13_lv_nmos w=1.5u l=0.13u
+xan2 ax outp vss vss sg13_lv_nmos w=1.5u l=0.13u
+xan3 decidedb lowp ay vss sg13_lv_nmos w=1.5u l=0.13u
+xan4 ay outn vss vss sg13_lv_nmos w=1.5u l=0.13u
+xap1 decidedb outp az vdd sg13_lv_pmos w=1u l=0.13u
+xap2 decidedb lown az vdd sg13_lv_pmos w=1u l=0.13u
+xap3 az outn vdd vdd sg13_lv_pmos w=1u l=0.13u
+xap4 az lowp vdd vdd sg13_lv_pmos w=1u l=0.13u
+xrdn ready decidedb vss vss sg13_lv_nmos w=0.3u l=0.26u $ slow fall, the decoder stacks stay above vss
+xrdp ready decidedb vdd vdd sg13_lv_pmos w=2u l=0.13u $ rising edge is the timed one
 .ends comparator

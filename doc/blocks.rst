@@ -36,7 +36,11 @@ core                sump sumn fbp fbn outp outn vcm_in vgb vsink ibias p1 p2 rea
 mdac                inp inn sump sumn fbp fbn refp refn vcm_in gbp gbn up1..up6 upb1..upb6
                     dn1..dn6 dnb1..dnb6 p1 p1e p2h vdd vss
 bootstrap_switch    in gate p1 vdd vss
-comparator          inp inn gbp gbn refa refb p1 p1e p2 outp outn ready vdd vss (parameter k)
+comparator          inp inn gbp gbn refa refb p1 p1e p2 outp outn ready topp topn refbotp refbotn
+                    vdd vss
+comparator_k1,      inp inn gbp gbn refa refb p1 p1e p2 outp outn ready vdd vss
+comparator_k3,
+comparator_k5
 decoder             t1..t6 ready1..ready6 p2 up1..up6 upb1..upb6 dn1..dn6 dnb1..dnb6 ready
                     vdd vss
 subadc              inp inn gbp gbn refp refn p1 p1e p2 t1..t6 up1..up6 upb1..upb6 dn1..dn6
@@ -72,7 +76,16 @@ Each comparator samples the input on eight MIM units and its reference on k
 units, resets both top plates to vdd in p1e and takes every bottom plate to
 vss in p2, so both sides present the same impedance to the latch. Two more
 units a side, driven from vss to vdd in p2, lift the top plates back toward
-the middle of the latch's input range.
+the middle of the latch's input range. The comparator cell is the core
+without its reference units. The three threshold classes in subadc.sp
+(comparator_k1, comparator_k3, comparator_k5) add k units a side, each its
+own instance, so that every unit draws its own mismatch.
+
+A comparator raises ready only once it has decided. Both latch sides rise
+together to about 0.7 V before they part, above the output inverters'
+threshold, so ready needs one output high and the other side below a
+low-threshold inverter (0.45 to 0.50 V over the corners), which the
+undecided level never reaches from above.
 
 The refp switches are PMOS (gate on upb\ *j* on the positive side, dnb\ *j*
 on the negative side) and the refn switches NMOS (dn\ *j* positive, up\ *j*
