@@ -9,7 +9,7 @@ vhigh vddh 0 {vddh}
 
 * sink gate: one 25 uA finger, as the bias block's diode
 isink vddh vsink 25u
-xdiode vsink vsink 0 0 sg13_hv_nmos w=5u l=1u
+xdiode vsink vsink 0 0 sg13_hv_nmos w=10u l=2u
 
 vgate gate 0 1.9
 xpositive gate fbp outp vsink vddh 0 follower_pair

@@ -27,10 +27,10 @@ rs1 follow_level d1 10
 rs2 follow_level d2 10
 rs3 follow_level d3 10
 rs4 follow_level d4 10
-xs1 d1 vsink 0 0 sg13_hv_nmos w=60u l=1u
-xs2 d2 vsink 0 0 sg13_hv_nmos w=60u l=1u
-xs3 d3 vsink 0 0 sg13_hv_nmos w=120u l=1u
-xs4 d4 vsink 0 0 sg13_hv_nmos w=120u l=1u
+xs1 d1 vsink 0 0 sg13_hv_nmos w=120u l=2u
+xs2 d2 vsink 0 0 sg13_hv_nmos w=120u l=2u
+xs3 d3 vsink 0 0 sg13_hv_nmos w=240u l=2u
+xs4 d4 vsink 0 0 sg13_hv_nmos w=240u l=2u
 
 * vgb: the core's 1 pF decoupling, wire, and the level shifters' off
 * transmission gates (4u NMOS, 12u PMOS) with both junctions on vgb

@@ -39,8 +39,8 @@ xps vsink ph vddh vddh sg13_hv_pmos w=10u l=1u ng=10 ; ten fingers, 25 uA
 xpg vgb ph vddh vddh sg13_hv_pmos w=15u l=1u ng=15   ; fifteen fingers, 37.5 uA
 
 * output diodes
-xds vsink vsink vss vss sg13_hv_nmos w=5u l=1u       ; one follower sink finger
-xdg vgb vgb vcm vss sg13_hv_nmos w=5u l=0.45u ng=1   ; follower density, source on vcm
+xds vsink vsink vss vss sg13_hv_nmos w=10u l=2u      ; one follower sink finger
+xdg vgb vgb vcm vss sg13_hv_nmos w=7.8u l=0.7u       ; one follower finger, source on vcm
 
 * vddh alone
 * With vdd absent the follower drains sit at vddh while their gates would

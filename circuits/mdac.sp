@@ -17,7 +17,7 @@ xn plate control refn vss sg13_lv_nmos w=5u l=0.13u $ gate at vdd for 0.35 V: 65
 
 * top plates to vcm_in
 .subckt mdac_reset_switch sum vcm_in p1e vss
-xn sum p1e vcm_in vss sg13_lv_nmos w=6u l=0.13u ng=2 $ vcm_in up to 0.35 V; shared drain on sum
+xn sum p1e vcm_in vss sg13_lv_nmos w=10u l=0.13u ng=2 $ vcm_in up to 0.35 V, 1.75 pF a side; shared drain on sum
 .ends mdac_reset_switch
 
 * Cf bottom plate to the follower
@@ -31,19 +31,19 @@ xn fb p2h plate vss sg13_hv_nmos w=11u l=0.45u ng=2 $ 220 ohm at slow_cold, 400 
 
 * positive side, feedback capacitor
 * Cf is two half units, so the gain rests on one unit cell
-xcfp1 sump cfp cap_cmim w=9.075u l=9.075u $ 125 fF with the edge term
-xcfp2 sump cfp cap_cmim w=9.075u l=9.075u
+xcfp1 sump cfp cap_cmim w=12u l=12u $ 218 fF, 12 um a side for 0.39 % matching at 3 sigma
+xcfp2 sump cfp cap_cmim w=12u l=12u
 xsfp1 cfp inp gbp vss mdac_sample_switch
 xsfp2 cfp inp gbp vss mdac_sample_switch
 xfbp cfp fbp p2h vss mdac_feedback_switch
 
 * positive side, half units
-xcp1 sump bp1 cap_cmim w=9.075u l=9.075u
-xcp2 sump bp2 cap_cmim w=9.075u l=9.075u
-xcp3 sump bp3 cap_cmim w=9.075u l=9.075u
-xcp4 sump bp4 cap_cmim w=9.075u l=9.075u
-xcp5 sump bp5 cap_cmim w=9.075u l=9.075u
-xcp6 sump bp6 cap_cmim w=9.075u l=9.075u
+xcp1 sump bp1 cap_cmim w=12u l=12u
+xcp2 sump bp2 cap_cmim w=12u l=12u
+xcp3 sump bp3 cap_cmim w=12u l=12u
+xcp4 sump bp4 cap_cmim w=12u l=12u
+xcp5 sump bp5 cap_cmim w=12u l=12u
+xcp6 sump bp6 cap_cmim w=12u l=12u
 xsp1 bp1 inp gbp vss mdac_sample_switch
 xsp2 bp2 inp gbp vss mdac_sample_switch
 xsp3 bp3 inp gbp vss mdac_sample_switch
@@ -69,19 +69,19 @@ xwsump sump vss cparasitic c=20f
 xwfbp fbp vss cparasitic c=20f
 
 * negative side, feedback capacitor
-xcfn1 sumn cfn cap_cmim w=9.075u l=9.075u
-xcfn2 sumn cfn cap_cmim w=9.075u l=9.075u
+xcfn1 sumn cfn cap_cmim w=12u l=12u
+xcfn2 sumn cfn cap_cmim w=12u l=12u
 xsfn1 cfn inn gbn vss mdac_sample_switch
 xsfn2 cfn inn gbn vss mdac_sample_switch
 xfbn cfn fbn p2h vss mdac_feedback_switch
 
 * negative side, half units
-xcn1 sumn bn1 cap_cmim w=9.075u l=9.075u
-xcn2 sumn bn2 cap_cmim w=9.075u l=9.075u
-xcn3 sumn bn3 cap_cmim w=9.075u l=9.075u
-xcn4 sumn bn4 cap_cmim w=9.075u l=9.075u
-xcn5 sumn bn5 cap_cmim w=9.075u l=9.075u
-xcn6 sumn bn6 cap_cmim w=9.075u l=9.075u
+xcn1 sumn bn1 cap_cmim w=12u l=12u
+xcn2 sumn bn2 cap_cmim w=12u l=12u
+xcn3 sumn bn3 cap_cmim w=12u l=12u
+xcn4 sumn bn4 cap_cmim w=12u l=12u
+xcn5 sumn bn5 cap_cmim w=12u l=12u
+xcn6 sumn bn6 cap_cmim w=12u l=12u
 xsn1 bn1 inn gbn vss mdac_sample_switch
 xsn2 bn2 inn gbn vss mdac_sample_switch
 xsn3 bn3 inn gbn vss mdac_sample_switch

@@ -2,89 +2,125 @@
 .subckt ota inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h cms cmg vdd vss
 
 * reference branch
-xmref ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u          ; 20 uA in from the bias block, 5 uA/um
-xmnref nbias nbias vss vss sg13_lv_nmos w=8u l=2u         ; 20 uA, 10 uA/um for the sinks
+xmref ibias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u          ; 20 uA in from the bias block
 xmpn nbias ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
-xmncd vbnc vbnc vss vss sg13_lv_nmos w=1.6u l=2u            ; weak diode lifts the nmos cascode gate
-xmpncd vbnc ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
-xmpcd vbpc vbpc vdd vdd sg13_lv_pmos w=1.5u l=1u              ; weak diode for the pmos cascode gate
-xmnpcd vbpc nbias vss vss sg13_lv_nmos w=8u l=2u
+xmnref nbias nbias vss vss sg13_lv_nmos w=12u l=2u          ; one 20 uA finger of every nmos mirror
+
+* nmos cascode boosters
+* The kit's lv nmos has an intrinsic gain of only 15 to 30, so each cascode
+* gate is driven by a one-device booster. It holds its folding node one Vgs
+* above vss and multiplies the output resistance of the nmos side by its
+* gain of 5 to 10. The load is a resistor and not a current source: with a
+* megohm on the cascode gate the operating point of the amplify state failed
+* to converge at fast_hot.
+xrbln vdd g5n vss rhigh w=0.5u l=7.5u                       ; 20 k, 10 to 50 uA
+xrblp vdd g5p vss rhigh w=0.5u l=7.5u
+xmbn g5n fold_n vss vss sg13_lv_nmos w=8u l=1u              ; folding node at 0.29 to 0.38 V over the corners
+xmbp g5p fold_p vss vss sg13_lv_nmos w=8u l=1u
+
+* pmos cascode gate
+* An hv diode sets it. Its Vsg falls faster with temperature than that of the
+* lv cascode, so the top sources get more room cold, where the second-stage
+* drivers leave the pmos stack most headroom, and about 0.21 V at fast_hot.
+xmpcd vbpc vbpc vdd vdd sg13_hv_pmos w=64u l=0.45u ng=8
+xmnpcd vbpc nbias vss vss sg13_lv_nmos w=12u l=2u
+
+* second-stage load gate
+xmpl nload ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
+xmnl nload nload vss vss sg13_hv_nmos w=40u l=0.6u ng=4
+
+* fixed part of the top current
+xmnf vtopf nbias vss vss sg13_lv_nmos w=12u l=2u
+xmdf vtopf vtopf vdd vdd sg13_lv_pmos w=50u l=0.3u ng=10   ; mirrored 5x into xm9, xm10
 
 * input pair and tail
-xmtail tail ibias vdd vdd sg13_lv_pmos w=70u l=0.5u ng=14   ; 350 uA
-xm1 fold_n inp tail tail sg13_lv_pmos w=80u l=0.18u ng=16   ; 175 uA, gm 2.5 mS
-xm2 fold_p inn tail tail sg13_lv_pmos w=80u l=0.18u ng=16
+xmtail tail ibias vdd vdd sg13_lv_pmos w=72u l=0.5u ng=18   ; 360 uA
+xm1 fold_n inp tail tail sg13_lv_pmos w=120u l=0.18u ng=24  ; 180 uA, gm 2.6 mS
+xm2 fold_p inn tail tail sg13_lv_pmos w=120u l=0.18u ng=24
 
 * folding sinks and cascodes
-xm3 fold_n nbias vss vss sg13_lv_nmos w=140u l=2u ng=28     ; 350 uA, half the tail stays in the cascode
-xm4 fold_p nbias vss vss sg13_lv_nmos w=140u l=2u ng=28
-xm5 out1n vbnc fold_n vss sg13_lv_nmos w=60u l=0.8u ng=12
-xm6 out1p vbnc fold_p vss sg13_lv_nmos w=60u l=0.8u ng=12
-xm7 out1n vbpc top_n vdd sg13_lv_pmos w=80u l=0.6u ng=16
-xm8 out1p vbpc top_p vdd sg13_lv_pmos w=80u l=0.6u ng=16
-xm9 top_n dtop vdd vdd sg13_lv_pmos w=35u l=0.5u ng=7      ; 175 uA, all of it set by the cmfb
-xm10 top_p dtop vdd vdd sg13_lv_pmos w=35u l=0.5u ng=7
+xm3 fold_n nbias vss vss sg13_lv_nmos w=204u l=2u ng=17     ; 340 uA: a cascode cuts off only beyond 94 % of the tail
+xm4 fold_p nbias vss vss sg13_lv_nmos w=204u l=2u ng=17
+xm5 out1n g5n fold_n vss sg13_lv_nmos w=54u l=0.5u ng=9
+xm6 out1p g5p fold_p vss sg13_lv_nmos w=54u l=0.5u ng=9
+* The pmos stack must fit into one driver Vsg, 0.43 V at fast_hot, so the
+* cascode and the top sources run near 1 uA/um.
+xm7 out1n vbpc top_n vdd sg13_lv_pmos w=380u l=0.2u ng=76
+xm8 out1p vbpc top_p vdd sg13_lv_pmos w=380u l=0.2u ng=76
+xm9 top_n vtopf vdd vdd sg13_lv_pmos w=250u l=0.3u ng=50    ; fixed, 100 uA
+xm10 top_p vtopf vdd vdd sg13_lv_pmos w=250u l=0.3u ng=50
+xm9c top_n dtop vdd vdd sg13_lv_pmos w=130u l=0.15u ng=26   ; error pair, 40 uA
+xm10c top_p dtop vdd vdd sg13_lv_pmos w=130u l=0.15u ng=26
+xm9t top_n trim vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8      ; slow trim, 10 to 30 uA
+xm10t top_p trim vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8
 
 * second stage
-xm11 outp out1n vss vss sg13_lv_nmos w=8u l=0.3u ng=2      ; 180 uA
-xm12 outn out1p vss vss sg13_lv_nmos w=8u l=0.3u ng=2
-xm13 outp ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12      ; 180 uA at 5 uA/um
-xm14 outn ibias vdd vdd sg13_lv_pmos w=72u l=1u ng=12
+* The pmos drivers hold the first-stage outputs one pmos Vsg below vdd, which
+* leaves the boosted nmos stack room at every corner. The hv loads give twice
+* times the output resistance of an lv nmos at the same saturation voltage.
+xm11 outp out1n vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24    ; 180 uA
+xm12 outn out1p vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
+xm13 outp nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
+xm14 outn nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
 
 * miller compensation
-xcc1 ccp out1n cap_cmim w=21.3u l=21.3u                      ; 0.68 pF
-xcc2 ccn out1p cap_cmim w=21.3u l=21.3u
-xrz1 ccp outp vss rppd w=1u l=2.3u                           ; 600 ohm, about 1/gm2
-xrz2 ccn outn vss rppd w=1u l=2.3u
+xcc1 out1n ccp cap_cmim w=21.9u l=21.9u                      ; 0.72 pF, bottom plate on the resistor side
+xcc2 out1p ccn cap_cmim w=21.9u l=21.9u
+xrz1 ccp outp vss rppd w=1u l=4.6u                           ; 1.2 k, zero near 300 MHz
+xrz2 ccn outn vss rppd w=1u l=4.6u
 
 * hold until ready
 xnand hold p2 ready vdd vss ota_nand
 xinv release hold vdd vss ota_inv
-xmsh fold_n fold_p hold vss ota_fold_short                    ; folding nodes sit near 0.25 V
-xmsp top_n top_p release vdd ota_top_short                    ; cascode sources sit near vdd
+xmsh fold_n fold_p hold vss ota_fold_short
+xmsp top_n top_p release vdd ota_top_short
 * The Miller node holds its difference for about 150 ns against the
 * cascodes alone, so p1 also shorts it through an hv switch on p1h.
 xmso out1n out1p p1h vss ota_miller_short
 
 * common-mode feedback
-xcsp outp cms cap_cmim w=8u l=8u                             ; 96 fF sense
-xcsn outn cms cap_cmim w=8u l=8u
-xcrp crp_a crp_b cap_cmim w=5.8u l=5.8u                      ; 50 fF refresh
-xcrn crn_a crn_b cap_cmim w=5.8u l=5.8u
-xs1 crp_a cmref p1h vss ota_cmfb_switch
-xs2 crp_b cmref p1h vss ota_cmfb_switch
-xs3 crn_a cmref p1h vss ota_cmfb_switch
-xs4 crn_b cmref p1h vss ota_cmfb_switch
-xs5 crp_a outp p2h vss ota_cmfb_switch
-xs6 crp_b cms p2h vss ota_cmfb_switch
-xs7 crn_a outn p2h vss ota_cmfb_switch
-xs8 crn_b cms p2h vss ota_cmfb_switch
+* In p1 the level shifters tie the outputs to vamp, and the sense node is
+* reset to vamp as well. Every amplify phase therefore starts from the same
+* charge, and no switch touches the outputs while they swing.
+xcsp cms outp cap_cmim w=10u l=10u                           ; 150 fF
+xcsn cms outn cap_cmim w=10u l=10u
+xs1 cms vamp p1h vss ota_cmfb_switch
 
-* error pair drives the top sources
-* The pair is degenerated so that the cm loop crosses near 60 MHz, well
-* below the pole at dtop, while still covering the whole top current.
-xme1 dtop cmg es1 vss sg13_lv_nmos w=16u l=0.5u
-xme2 dref cmref es2 vss sg13_lv_nmos w=16u l=0.5u
-xre1 es1 etail vss rppd w=1u l=10u                           ; 2.6 k
-xre2 es2 etail vss rppd w=1u l=10u
-xmet etail nbias vss vss sg13_lv_nmos w=64u l=2u ng=4       ; 160 uA
-xmd dtop dtop vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2        ; 80 uA mirrors 2.2x, so the pole at dtop sits near 500 MHz
-xmdr dref dref vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+* error pair
+* Undegenerated in weak inversion, so it fits under cmref at slow_cold, and
+* it sets only 40 uA of the top current, which keeps the loop near 50 MHz.
+xme1 dtop cmg etail vss sg13_lv_nmos w=80u l=0.5u ng=16
+xme2 dref cmref etail vss sg13_lv_nmos w=80u l=0.5u ng=16
+xmet etail nbias vss vss sg13_lv_nmos w=24u l=2u ng=2       ; 40 uA
+xmd dtop dtop vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13      ; short, to keep the pole at dtop high
+xmdr dref dref vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13
+
+* slow path
+* A 3 uA pair with a mirror load integrates the common-mode error on xcs and
+* drives the trim sources, so the ratio errors of the fixed part and of the
+* error pair leave no dc offset. Its zero sits near 2 MHz.
+xms1 trim cmg stail vss sg13_lv_nmos w=4u l=1u
+xms2 sd cmref stail vss sg13_lv_nmos w=4u l=1u
+xmst stail nbias vss vss sg13_lv_nmos w=2.4u l=2u
+xmsd sd sd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xmsm trim sd vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xcs trim vdd cap_cmim w=31.6u l=31.6u                        ; 1.5 pF
 
 * common-mode levels
-xr1 vdd cmref vss rppd w=0.5u l=117u                         ; 61 k, cmref at 0.49 vdd
-xr2 cmref vcm_in vss rppd w=0.5u l=64.6u                     ; 34 k
-xr3 vcm_in vss vss rppd w=0.5u l=48.5u                       ; 25 k, vcm_in at 0.21 vdd
+* cmref and vamp at 0.476 vdd centre the output swing between the drivers
+* and the loads at slow_hot; vcm_in at 0.21 vdd
+xr1 vdd cmref vss rppd w=0.5u l=121.4u
+xr2 cmref vcm_in vss rppd w=0.5u l=61.6u
+xr3 vcm_in vss vss rppd w=0.5u l=48.6u
 xccm cmref vss cap_cmim w=18u l=18u                          ; 0.5 pF
 xcvcm vcm_in vss cap_cmim w=26u l=26u                        ; 1 pF
 
 * vamp meets the amplifier outputs through the level-shifter switches in
 * p1, so it gets its own divider to keep cmref and vcm_in quiet
-xr4 vdd vamp vss rppd w=0.5u l=117u
-xr5 vamp vss vss rppd w=0.5u l=113u                          ; 0.49 vdd
+xr4 vdd vamp vss rppd w=0.5u l=118.7u
+xr5 vamp vss vss rppd w=0.5u l=107.8u
 xcvamp vamp vss cap_cmim w=26u l=26u                         ; 1 pF
 .ends ota
-
 .subckt ota_nand y a b vdd vss
 xmp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xmp2 y b vdd vdd sg13_lv_pmos w=1u l=0.13u

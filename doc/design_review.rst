@@ -132,3 +132,65 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
        of p2.
      - loop bench: cm_phase_margin_deg >= 45 (project row); stage bench:
        cm_settling_error_mv (project row).
+
+A second review measured the first cut at its corners, from a clean-clone
+run, its stage waveforms and its stored operating points. Its cases follow
+as rows 12 to 19.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - A comparator can raise ready before it has decided. Both latch sides
+       rise together to about 0.7 V before they part, above the threshold
+       of the inverters whose OR was ready, so within a millivolt of a
+       threshold ready rose while t was provisional and the latch's
+       pull-ups turned off mid-regeneration.
+     - serious
+     - ready needs one output high and the other side below a
+       low-threshold inverter (0.45 to 0.50 V over the corners), which the
+       undecided level never reaches.
+     - comparator_ready bench at every corner (project row, must be 0):
+       cycles at the trip point and within 1 mV of it, and a forced sweep of
+       both latch sides together. The old logic fails it at all four
+       corners.
+   * - 15
+     - With vddh up and vdd absent, vgb was pulled to vss, so the followers'
+       gate to drain, the level shifters' hv PMOS gate to source and the
+       bias's xpg drain to source reached 3.63 to 3.65 V at fast_hot. The
+       sequence bench printed these figures but no row read them, and its
+       lv row allowed 2.0 V.
+     - serious
+     - While vdd is absent the bias raises vddoff, which keeps its hv
+       mirror alive (vgb one diode above vcm) and turns on a keeper in each
+       level shifter that ties the follower gate to vgb. The phase source
+       holds p1h and p2h at vss until vdd is within 10 % of its level.
+     - sequence bench, project rows on the kit's ratings for every lv and
+       hv terminal pair (lv 1.65 V and 1.5 V drain to source, hv 3.3 V and
+       3.6 V drain to source), vddh first and vdd first, every corner.
+   * - 17
+     - Benches that flatter. The loop bench loaded each replica output
+       through an lv NMOS on vdd, nearly off at slow_cold, took its held
+       levels from the first clocked cycle, which starts with the bootstrap
+       capacitors empty, and the stage's stress figures came from records
+       resampled at 100 ps, coarser than the clock edges and the comparator
+       boost.
+     - serious
+     - The loop bench loads the core as the stage bench does (3 pF behind
+       an hv switch on p2h, reset to the opposite reference in p1) and
+       takes its levels from the second cycle. The stress figures are read
+       at the simulator's own time points.
+     - loop and stage benches at every corner.
+   * - 18
+     - Wording: the planted start-up fault was said to fail at every
+       corner, while at slow_hot and fast_hot the bias starts by leakage.
+     - minor
+     - Every document says where the fault is caught (typical and
+       slow_cold).
+     - row 10 above.

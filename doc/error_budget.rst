@@ -167,3 +167,45 @@ The thresholds are +-1/8, +-3/8 and +-5/8 of Vref. The redundancy tolerates
 offset of 30 mV against the specification's 45 mV, with a decision within
 1 ns for a 1 mV input at slow_cold. The bias must start within 0.5 us of the
 end of the ramp (the specification allows 1 us).
+
+Matching
+--------
+
+Mismatch is judged at 3 sigma of 30 fixed-seed samples at the typical corner,
+each on a short bench of its own (comparator, comparator_ready,
+follower_match, mdac_match, ota_offset). The kit draws MOS mismatch once per
+instance, including a length term of about 3 nm that does not shrink with
+area, and MIM mismatch once per instance as 1 % divided by the square root of
+its area in um². Fingers of one instance, and copies made with m=, share one
+draw. Wherever matching matters we therefore draw each finger or unit as its
+own instance, which is how the silicon behaves.
+
+**Offsets at the residue.** A static offset of the residue does not touch
+this stage's decisions. It shifts the next stage's input, which must stay
+inside its +-0.5 V range. The residue spans +-Vref/2 = +-0.25 V when the
+comparators are ideal, and +-(0.25 + 4 x 45 mV) = +-0.43 V with every
+comparator at the specification's offset limit, which leaves 70 mV for
+offsets of the residue path. We split it as follows (differential, 3 sigma):
+
+===================================  ==========  ===============================================
+Part                                 Budget      Limit of its row
+===================================  ==========  ===============================================
+replica against inner follower       20 mV       20 mV differential, 14 mV a side (20 / sqrt 2)
+amplifier input offset               30 mV       6.5 mV at its input (1 / beta = 4.6)
+charge injection and the rest        20 mV       not a row; bottom-plate sampling, differential
+===================================  ==========  ===============================================
+
+**Replica slope.** A slope error of the replica against the inner follower
+is a gain error of the stage that the loop cannot see. It belongs to the
+0.2 mV line "replica against inner follower, static" of the residue budget,
+so at a 0.5 V residue it may be 0.04 % differential, or 0.057 % a side.
+
+**Capacitor ratios.** At 10 bits one LSB is 0.977 mV at the input. Each
+comparator threshold switches one DAC half unit across Vref, so an error rho
+of that half unit against C_F / 2 moves its code edge by 0.125 V x rho at the
+input. A DNL within 0.5 LSB needs rho <= 0.39 % for each of the twelve half
+units. A common ratio error of C_S against C_F moves the gain (C_S + C_F) /
+C_F by 0.75 of itself, so the gain's limit is 0.29 %. With the kit's MIM
+mismatch the 9.075 um half unit gave 0.30 to 0.49 % (mdac_match bench,
+typical), so the half unit is now 12 um a side (216 fF), which gives an
+expected 0.31 % at 3 sigma.
