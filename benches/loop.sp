@@ -88,8 +88,18 @@ vbc cmg cms dc 0 ac 0
 ibc 0 cms dc 0 ac 0
 
 * bench dc paths for the nodes that only capacitors hold in p2
-vhsum hsum 0 {hsumv}
-vhgate hgate 0 {hgatev}
+* Each hold source is servoed at dc onto its mid-p2 level, because the input
+* pair's gate leakage (up to 0.2 nA hot) shifts a summing node by up to 0.2 V
+* through 1 G. The servo reads the node through a filter that a 1 F bench
+* capacitor freezes at every ac frequency, so it acts at dc alone.
+bhsum hsum 0 v = {hsumv} + 100 * ({hsumv} - v(sumfilter))
+bhgate hgate 0 v = {hgatev} + 100 * ({hgatev} - v(gatefilter))
+rsfp sump sumfilter 2G
+rsfn sumn sumfilter 2G
+csf sumfilter 0 1
+rgfp xdut.gatep gatefilter 2G
+rgfn xdut.gaten gatefilter 2G
+cgf gatefilter 0 1
 rhsp sump hsum 1G
 rhsn sumn hsum 1G
 rhgp xdut.gatep hgate 1G
@@ -111,26 +121,12 @@ set target_sum = $&tsum
 set target_gate = $&tgate
 set target_cms = $&tcms
 
-* amplify-state operating point. The hold levels are moved three times so that it
-* sits on the mid-p2 levels, because the input pair's gate leakage (tens of
-* pA) shifts a summing node by tens of mV through 1 G.
+* amplify-state operating point, held at the mid-p2 levels
 alterparam ph=0
 alterparam hsumv = $target_sum
 alterparam hgatev = $target_gate
 reset
 op
-set level_sum = $target_sum
-set level_gate = $target_gate
-foreach pass 1 2 3
-  let level_sum = $level_sum + $target_sum - v(sump)
-  let level_gate = $level_gate + $target_gate - v(xdut.gatep)
-  set level_sum = $&level_sum
-  set level_gate = $&level_gate
-  alterparam hsumv = $level_sum
-  alterparam hgatev = $level_gate
-  reset
-  op
-end
 let hsum = v(sump)
 let hgate = v(xdut.gatep)
 let hcms = v(cms)
