@@ -6,6 +6,4 @@ xlsn ampn gaten vamp vgb vddoff p1h p1hb vddh vss level_shifter
 xfpp gatep fbp outp vsink vddh vss follower_pair
 xfpn gaten fbn outn vsink vddh vss follower_pair
 xcvgb vgb vss cap_cmim w=26u l=26u                         ; 1 pF, the gate plates draw on vgb in p1
-xwsp sump vss cparasitic c=15f
-xwsn sumn vss cparasitic c=15f
 .ends core

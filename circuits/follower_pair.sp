@@ -72,7 +72,4 @@ xmsink2_21 out vsink vss vss sg13_hv_nmos w=10u l=2u
 xmsink2_22 out vsink vss vss sg13_hv_nmos w=10u l=2u
 xmsink2_23 out vsink vss vss sg13_hv_nmos w=10u l=2u
 xmsink2_24 out vsink vss vss sg13_hv_nmos w=10u l=2u
-
-xwfb fb vss cparasitic c=20f
-xwout out vss cparasitic c=50f
 .ends follower_pair

@@ -7,5 +7,4 @@ xsgp gate p1hb vgb vddh sg13_hv_pmos w=12u l=0.45u          ; carries the gate p
 * Only while vdd is absent: holds the follower gate at vgb, so the follower
 * never sees the whole of vddh from gate to drain.
 xkeep gate vddoff vgb vss sg13_hv_nmos w=0.5u l=0.45u
-xwire gate vss cparasitic c=10f
 .ends level_shifter
