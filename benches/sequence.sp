@@ -54,12 +54,12 @@ xcore sump sumn fbp fbn outp outn vcm_in vgb vddoff vsink ibias p1 p2 p2 p1h p1h
 * Cf from each fb to its summing node, the rest of the sampling array as
 * one capacitor to vss, and the reset switch. The feedback and DAC switches
 * are left out.
-xcfp fbp sump cap_cmim w=12.85u l=12.85u
-xcfn fbn sumn cap_cmim w=12.85u l=12.85u
-xcsp sump 0 cap_cmim w=22.3u l=22.3u
-xcsn sumn 0 cap_cmim w=22.3u l=22.3u
-xresp sump p1 vcm_in 0 sg13_lv_nmos w=6u l=0.13u ng=2
-xresn sumn p1 vcm_in 0 sg13_lv_nmos w=6u l=0.13u ng=2
+xcfp fbp sump cap_cmim w=17u l=17u
+xcfn fbn sumn cap_cmim w=17u l=17u
+xcsp sump 0 cap_cmim w=29.5u l=29.5u
+xcsn sumn 0 cap_cmim w=29.5u l=29.5u
+xresp sump p1 vcm_in 0 sg13_lv_nmos w=10u l=0.13u ng=2
+xresn sumn p1 vcm_in 0 sg13_lv_nmos w=10u l=0.13u ng=2
 
 * next stage
 * 3 pF sampled on p2, left at refp or refn on p1
