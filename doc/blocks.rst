@@ -21,18 +21,23 @@ p1h, p1hb,   0 to vddh, 100 ps edges, 50 ohm        bench
 p2h, p2hb
 ===========  =====================================  ===========================
 
+The hv phases must stay in their p2 state (p1h and p2h at vss, p1hb at vddh)
+until vdd is within 10 % of its level. With vdd absent, an hv switch on a
+vddh-level phase would see the whole of vddh from gate to source, since both
+of its sides sit near vss.
+
 Ports
 -----
 
 ==================  ==========================================================================
 Block               Ports
 ==================  ==========================================================================
-bias                vdd vddh vss vcm ibias_ota vsink vgb
+bias                vdd vddh vss vcm ibias_ota vsink vgb vddoff
 ota                 inp inn outp outn vcm_in vamp ibias p1 p2 ready p1h p2h cms cmg vdd vss
-level_shifter       amp gate vamp vgb p1h p1hb vddh vss
+level_shifter       amp gate vamp vgb vddoff p1h p1hb vddh vss
 follower_pair       gate fb out vsink vddh vss
-core                sump sumn fbp fbn outp outn vcm_in vgb vsink ibias p1 p2 ready p1h p1hb p2h
-                    cms cmg vdd vddh vss
+core                sump sumn fbp fbn outp outn vcm_in vgb vddoff vsink ibias p1 p2 ready p1h
+                    p1hb p2h cms cmg vdd vddh vss
 mdac                inp inn sump sumn fbp fbn refp refn vcm_in gbp gbn up1..up6 upb1..upb6
                     dn1..dn6 dnb1..dnb6 p1 p1e p2h vdd vss
 bootstrap_switch    in gate p1 vdd vss
@@ -100,9 +105,11 @@ Output     What the loads expect
 =========  ==================================================================
 ibias_ota  sinks 20 uA at typical out of the ota's diode-connected
            sg13_lv_pmos (w=4u l=0.5u) at vdd; constant gm
-vsink      gate of the hv sinks: a diode-connected sg13_hv_nmos w=5u l=1u
+vsink      gate of the hv sinks: a diode-connected sg13_hv_nmos w=10u l=2u
            at 25 uA, so each 0.3 mA sink is twelve such fingers
-vgb        vcm plus one follower Vgs: an sg13_hv_nmos diode w=5u l=0.45u at
-           37.5 uA (the followers' density) with its source on vcm; pulled
-           to vss while vdd is absent
+vgb        vcm plus one follower Vgs: an sg13_hv_nmos diode w=7.8u l=0.7u
+           (one follower finger) at 37.5 uA with its source on vcm
+vddoff     vss while vdd is up; three hv Vgs (1.5 to 2.5 V) while vdd is
+           absent, which keeps the hv mirror running and turns on the level
+           shifters' keepers, so the follower gates sit on vgb
 =========  ==================================================================
