@@ -42,15 +42,16 @@ STAGE_CROSSINGS := fast_hot_low slow_passives_low typical_hot
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/done)) \
 	$(foreach corner,$(STAGE_CROSSINGS),build/crossings/stage/$(corner)/done)
 
+# A run is kept with its commit and not repeated; remove its folder to redo it.
 crossings: layout
-	rm -rf build/crossings
 	$(MAKE) $(CROSSING_RUNS)
-	tclsh doc/crossings.tcl build/crossings "$$(git rev-parse --short HEAD)" > doc/crossings.rst
+	tclsh doc/crossings.tcl build/crossings > doc/crossings.rst
 
 build/crossings/%/done:
 	@mkdir -p $(@D)
 	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 		--out $(@D) > $(@D).log 2>&1
+	@git describe --always --dirty --abbrev=7 > $(@D)/commit
 	@touch $@
 
 clean:

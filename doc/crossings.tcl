@@ -1,14 +1,15 @@
 #!/usr/bin/env tclsh
 # Writes doc/crossings.rst from the signoff tables that `make crossings` leaves
-# in build/crossings/BENCH/CORNER/spec/table.md. Usage: crossings.tcl FOLDER COMMIT
+# in build/crossings/BENCH/CORNER/spec/table.md, with the commit of each run
+# from BENCH/CORNER/commit. Usage: crossings.tcl FOLDER
 
 proc fail {message} {
     puts stderr "crossings: $message"
     exit 1
 }
 
-if {$argc != 2} { fail "usage: crossings.tcl FOLDER COMMIT" }
-lassign $argv folder commit
+if {$argc != 1} { fail "usage: crossings.tcl FOLDER" }
+lassign $argv folder
 
 set corners {
     fast_hot_low       "ff, 1.08 V, 105 C, vddh 3.0 V, bcs passives"
@@ -43,10 +44,18 @@ proc read_table {path} {
 set benches [lsort [glob -nocomplain -tails -type d -directory $folder *]]
 if {$benches eq ""} { fail "nothing under $folder" }
 set order {}
+set commits {}
 foreach bench $benches {
     foreach corner $corner_names {
         set table [file join $folder $bench $corner spec table.md]
         if {![file isdirectory [file join $folder $bench $corner]]} continue
+        if {[catch {open [file join $folder $bench $corner commit]} channel]} {
+            fail "$bench at $corner: no commit recorded"
+        }
+        set commit [string trim [read $channel]]
+        close $channel
+        if {![regexp {^[0-9a-f]{7,40}$} $commit]} { fail "$bench at $corner: bad commit '$commit'" }
+        dict lappend commits $commit "$bench at $corner"
         set rows [read_table $table]
         if {$rows eq ""} {
             set cell($bench,,$corner) "run failed, see its log"
@@ -69,8 +78,8 @@ puts "Crossings"
 puts "========="
 puts ""
 puts "Each block's shortest bench was run once at the crossings of the"
-puts "specification's ranges, outside CI, by ``make crossings`` at commit"
-puts "$commit. The corners add to the four locked ones (slow_cold is the"
+puts "specification's ranges, outside CI, by ``make crossings``. The commit of"
+puts "each run is listed below the tables. The corners add to the four locked ones (slow_cold is the"
 puts "slow and cold crossing and runs in CI). Every figure is from the"
 puts "schematic, with mismatch off. A cell that is not met carries the status"
 puts "that signoff printed. This page is written by doc/crossings.tcl from the"
@@ -102,4 +111,12 @@ foreach key $order {
         set text [expr {[info exists cell($bench,$name,$corner)] ? $cell($bench,$name,$corner) : "not run"}]
         puts "     - $text"
     }
+}
+
+puts ""
+puts "Runs and their commits:"
+puts ""
+dict for {commit runs} $commits {
+    set benches_run [lsort -unique [lmap run $runs { lindex $run 0 }]]
+    puts "- $commit: [join $benches_run {, }]"
 }
