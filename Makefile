@@ -49,7 +49,7 @@ crossings: layout
 
 build/crossings/%/done:
 	@mkdir -p $(@D)
-	-$(SIGNOFF) sim benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
+	-$(SIGNOFF) sim -j 1 benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 		--out $(@D) > $(@D).log 2>&1
 	@git describe --always --dirty --abbrev=7 > $(@D)/commit
 	@touch $@
