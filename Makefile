@@ -49,9 +49,10 @@ crossings: layout
 
 build/crossings/%/done:
 	@mkdir -p $(@D)
+	@git describe --always --dirty --abbrev=7 > $(@D).commit
 	-$(SIGNOFF) sim -j 1 benches/crossings.toml $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) \
 		--out $(@D) > $(@D).log 2>&1
-	@git describe --always --dirty --abbrev=7 > $(@D)/commit
+	@mv $(@D).commit $(@D)/commit
 	@touch $@
 
 clean:
