@@ -11,445 +11,92 @@ sys.path[:0] = [KLAYOUT + "/python", KLAYOUT + "/python/pycell4klayout-api/sourc
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
-# Device sizes: W and L in um, fingers as drawn. These follow circuits/*.sp;
-# a resize is an edit here. Paired devices (xm1/xm2, both level shifters,
-# both follower pairs) are drawn from one entry.
-MOS = {
-    "ota.xmref": ("pmos", 4, 0.5, 1),
-    "ota.xmnref": ("nmos", 8, 2, 1),
-    "ota.xmpn": ("pmos", 4, 0.5, 1),
-    "ota.xmncd": ("nmos", 1.6, 2, 1),
-    "ota.xmpncd": ("pmos", 4, 0.5, 1),
-    "ota.xmpcd": ("pmos", 1.5, 1, 1),
-    "ota.xmnpcd": ("nmos", 8, 2, 1),
-    "ota.xmtail": ("pmos", 70, 0.5, 14),
-    "ota.xm1": ("pmos", 80, 0.18, 16),       # and xm2, four units each, common centroid
-    "ota.xm3": ("nmos", 140, 2, 28),         # and xm4, interdigitated in two rows
-    "ota.xm5": ("nmos", 60, 0.8, 12),        # and xm6
-    "ota.xm7": ("pmos", 80, 0.6, 16),        # and xm8
-    "ota.xm9": ("pmos", 35, 0.5, 7),         # and xm10
-    "ota.xm11": ("nmos", 8, 0.3, 2),         # and xm12
-    "ota.xm13": ("pmos", 72, 1, 12),         # and xm14
-    "ota.xme1": ("nmos", 16, 0.5, 1),        # and xme2
-    "ota.xmet": ("nmos", 64, 2, 4),
-    "ota.xmd": ("pmos", 16, 0.5, 2),         # and xmdr
-    "ota_nand.xmp": ("pmos", 1, 0.13, 1),    # xmp1 and xmp2
-    "ota_nand.xmn": ("nmos", 1, 0.13, 1),    # xmn1 and xmn2
-    "ota_inv.xmp": ("pmos", 2, 0.13, 1),
-    "ota_inv.xmn": ("nmos", 1, 0.13, 1),
-    "ota_fold_short.xn": ("nmos", 4, 0.13, 1),
-    "ota_top_short.xp": ("pmos", 8, 0.13, 1),
-    "ota_miller_short.xn": ("nmosHV", 1.5, 0.45, 1),
-    "ota_cmfb_switch.xn": ("nmosHV", 0.6, 0.45, 1),
-    "level_shifter.xsa": ("nmosHV", 3, 0.45, 1),
-    "level_shifter.xsgn": ("nmosHV", 4, 0.45, 1),
-    "level_shifter.xsgp": ("pmosHV", 12, 0.45, 1),
-    "level_shifter.xkeep": ("nmosHV", 0.5, 0.45, 1),
-    "follower_pair.xminner": ("nmosHV", 40, 0.45, 8),
-    "follower_pair.xmrep": ("nmosHV", 80, 0.45, 16),
-    "follower_pair.xmsink1": ("nmosHV", 60, 1, 12),
-    "follower_pair.xmsink2": ("nmosHV", 120, 1, 24),
-}
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
-# MIM capacitors, W and L in um
-CAP = {
-    "ota.xcc": (21.3, 21.3),                 # xcc1 and xcc2
-    "ota.xcs": (8, 8),                       # xcsp and xcsn
-    "ota.xcr": (5.8, 5.8),                   # xcrp and xcrn
-    "ota.xccm": (18, 18),
-    "ota.xcvcm": (26, 26),
-    "ota.xcvamp": (26, 26),
-    "ota_nand.xcmid": (3.7, 3.7),
-    "level_shifter.xcls": (36.5, 36.5),
-    "core.xcvgb": (26, 26),
-}
+# Every device, with its W, L, fingers and nets, is read from these decks when
+# the script runs, so a resize in circuits/*.sp needs no edit here. The plan
+# at the end of this file only says where each device sits.
+NETLISTS = ["circuits/ota.sp", "circuits/level_shifter.sp", "circuits/follower_pair.sp", "circuits/core.sp"]
+TOP = "core"
 
-# rppd resistors, W and L in um
-RES = {
-    "ota.xrz": (1, 2.3),                     # xrz1 and xrz2
-    "ota.xre": (1, 10),                      # xre1 and xre2
-    "ota.xr1": (0.5, 117),
-    "ota.xr2": (0.5, 64.6),
-    "ota.xr3": (0.5, 48.5),
-    "ota.xr4": (0.5, 117),
-    "ota.xr5": (0.5, 113),
-}
+PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV",
+          "cap_cmim": "cmim", "rppd": "rppd", "rhigh": "rhigh"}
 
-# Long resistors are cut into equal series segments no taller than this
-SEGMENT = 12.0
+# Matched halves, left (the side of ampp, gatep, fbp and outp) first
+PARTNERS = [("xota.xm1", "xota.xm2"), ("xota.xm3", "xota.xm4"), ("xota.xm5", "xota.xm6"),
+            ("xota.xm7", "xota.xm8"), ("xota.xm9", "xota.xm10"), ("xota.xm9c", "xota.xm10c"),
+            ("xota.xm9t", "xota.xm10t"), ("xota.xm11", "xota.xm12"), ("xota.xm13", "xota.xm14"),
+            ("xota.xmbn", "xota.xmbp"), ("xota.xrbln", "xota.xrblp"), ("xota.xcc1", "xota.xcc2"),
+            ("xota.xrz1", "xota.xrz2"), ("xota.xcsp", "xota.xcsn"), ("xota.xme1", "xota.xme2"),
+            ("xota.xmd", "xota.xmdr"), ("xota.xms1", "xota.xms2"), ("xota.xmsd", "xota.xmsm")]
+PARTNER_INSTANCES = [("xlsp", "xlsn"), ("xfpp", "xfpn")]
 
-POWER = ("vdd", "vss", "vddh")
+POWER = ("vss", "vdd", "vddh")
 
-# Nets of the two halves, left (outp side) first: a pair shares a track where
-# both fit, and its trunks sit mirrored about the middle
-PAIRS = [("sumn", "sump"), ("fold_n", "fold_p"), ("out1n", "out1p"), ("top_n", "top_p"), ("ampp", "ampn"),
-         ("ccp", "ccn"), ("gatep", "gaten"), ("fbp", "fbn"), ("outp", "outn"), ("crp_a", "crn_a"),
-         ("crp_b", "crn_b"), ("es1", "es2"), ("dtop", "dref")]
-PORTS = ("sump sumn fbp fbn outp outn vcm_in vgb vddoff vsink ibias p1 p2 ready p1h "
-         "p1hb p2h cms cmg vdd vddh vss").split()
+# Nets whose capacitance costs phase margin or gain: their tracks keep a wider
+# space to their neighbours and their trunks are placed first
+QUIET = {"sumn", "sump", "fold_n", "fold_p", "out1n", "out1p", "ampp", "ampn", "gatep", "gaten",
+         "fbp", "fbn", "g5n", "g5p"}
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0),
-    "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "via3": (49, 0),
-    "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
-    "nwell": (31, 0), "tgo": (44, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+    "via2": (29, 0), "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
 }
 METAL_NUMBER = {"m1": 8, "m2": 10, "m3": 30, "m4": 50, "m5": 67}
 
 # Geometry in um
 VIA = 0.19           # Via1 to Via4 cut
-PAD = 0.29           # metal around a via cut, 0.05 on every side
+PAD = 0.29           # metal around a via cut
 STACK_PAD = 0.40     # lone Metal3 and Metal4 pads of a via stack meet the minimum area
 STUB = 0.22          # Metal2 from a strip to its track
 TRACK = 0.30         # Metal3 track
 TRACK_POWER = 0.80
+SPACE3 = 0.30
+SPACE3_QUIET = 0.80
 TRUNK = 0.30         # Metal4 trunk
-TRUNK_POWER = 2.00
-SPACE3 = 0.30        # between tracks
-SPACE4 = 0.30        # between trunks
-GAP = 1.30           # between devices in a row, active to active
+TRUNK_POWER = 1.60
+SPACE4 = 0.40
+SPACE4_QUIET = 1.00
+GAP = 1.00           # between devices in a row, outline to outline
+GAP_WELL = 3.40      # where the well, the oxide or the tap changes
+GAP_NTAP = 4.60      # between two nwell tap strips
 GATE_VIA = 0.45      # gate via centre, out from the active edge
-SPINE_HALF = 17.0    # half width of the spine, which caps keep clear of
+RAIL = 0.90          # tap strip, out from the active edge
+RAIL_END = 1.00      # tap strip beyond the last device; its vias sit there
+CLEAR = 0.45         # row outline to the nearest track
+STUB_ROOM = 0.55     # stubs closer than this, from both sides of a channel, order their tracks
 
 layout = top = layer = None
-
-
-def start():
-    """A fresh layout. The block is built twice: the first pass only finds which nets
-    need a trunk and where, so that the second can pack each channel."""
-    global layout, top, layer
-    layout = pya.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("core")
-    layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-    pins.clear()
 
 
 def nm(value):
     return int(round(value * 200)) * 5
 
 
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def via(cut, lower, upper, x, y, lower_pad=PAD, upper_pad=PAD):
-    square(cut, x, y, VIA)
-    square(lower, x, y, lower_pad)
-    square(upper, x, y, upper_pad)
-
-
 def um(value):
     return f"{value:.4g}u"
 
 
-def pcell(name, params, x, y):
-    """Place one PCell with its origin at (x, y); returns its shapes by layer, moved into place."""
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise SystemExit(f"PCell {name} {params} could not be built")
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(pya.Point(nm(x), nm(y)))))
-    shapes = {}
-    for key in ("activ", "poly", "m1", "m5", "tm1"):
-        found = []
-        it = cell.begin_shapes_rec(layer[key])
-        while not it.at_end():
-            found.append(it.shape().dbox.transformed(it.dtrans()).moved(x, y))
-            it.next()
-        shapes[key] = found
-    return shapes
+def size(text):
+    scale = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+    text = text.lower()
+    if text[-1] in scale:
+        return float(text[:-1]) * scale[text[-1]]
+    return float(text) * 1e6
 
 
-# Routing. Every device sits in a row. Its source, drain and gate strips are
-# lifted on Metal2 into the channel just above its row, where each net runs on
-# a Metal3 track. A net that meets more than one channel has its own Metal4
-# trunk in the spine at the middle of the block, which the caps leave free.
-pins = []             # per channel: (net, x, y) of each point lifted to a track
-trunk = {}            # net: (x, width) of its Metal4 trunk
-ends = {}             # net: track heights where it meets its trunk
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(pya.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2))))
 
 
-def pin(net, x, y, channel):
-    pins[channel].append((net, x, y))
+def snap(value):
+    return round(value * 200) / 200
 
 
-# Devices
-
-class Row:
-    """One row of devices at y (active bottom), with its channel above."""
-
-    def __init__(self, y, channel):
-        self.y = y
-        self.channel = channel
-        self.left = None
-        self.right = None
-        self.top = y
-
-    def extend(self, x1, x2, top_y):
-        self.left = x1 if self.left is None else min(self.left, x1)
-        self.right = x2 if self.right is None else max(self.right, x2)
-        self.top = max(self.top, top_y)
-
-
-def mos(row, kind, w, l, ng, x, gate, strips, gate_side="left"):
-    """One PCell; strips are the nets of its source and drain strips from left to right."""
-    if len(strips) != ng + 1:
-        raise SystemExit(f"{kind} with {ng} fingers needs {ng + 1} strip nets, got {len(strips)}")
-    y = row.y
-    shapes = pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
-    finger = w / ng
-    centres = sorted({round((box.left + box.right) / 2, 4) for box in shapes["m1"]})
-    fingers = sorted({round((box.left + box.right) / 2, 4) for box in shapes["poly"]})
-    if len(centres) != ng + 1 or len(fingers) != ng:
-        raise SystemExit(f"{kind} {w}/{l}x{ng}: unexpected PCell strips")
-    right = max(box.right for box in shapes["activ"])
-
-    # source and drain strips up to the channel
-    vias = max(1, min(4, int(finger / 0.8)))
-    for cx, net in zip(centres, strips):
-        lowest = y + finger - 0.25 - 0.45 * (vias - 1)
-        for k in range(vias):
-            square("via1", cx, y + finger - 0.25 - 0.45 * k, VIA)
-        rect("m1", cx - PAD / 2, lowest - PAD / 2, cx + PAD / 2, y + finger - 0.25 + PAD / 2)
-        rect("m2", cx - STUB / 2, lowest - PAD / 2, cx + STUB / 2, y + finger)
-        pin(net, cx, y + finger - 0.25, row.channel)
-
-    # gate bar under the active, contacted on every finger
-    rect("poly", fingers[0] - 0.15, y - 0.51, fingers[-1] + 0.15, y - 0.18)
-    for fx in fingers:
-        rect("cont", fx - 0.08, y - 0.44, fx + 0.08, y - 0.28)
-    gx = x - GATE_VIA if gate_side == "left" else right + GATE_VIA
-    rect("m1", min(gx - PAD / 2, fingers[0] - 0.13), y - 0.49, max(gx + PAD / 2, fingers[-1] + 0.13), y - 0.23)
-    via("via1", "m1", "m2", gx, y - 0.36)
-    pin(gate, gx, y - 0.36, row.channel)
-    row.extend(min(x, gx) - PAD / 2, max(right, gx) + PAD / 2, y + w / ng + 0.18)
-    return right
-
-
-def width_of(l, ng):
-    """Active width of a MOS PCell: strips of 0.3 um and fingers at l + 0.38 um."""
-    return ng * (l + 0.38) + 0.30
-
-
-def place_row(row, items, gap=GAP):
-    """Place items left to right, centred on x = 0. Each item is (kind, w, l, ng, gate, strips)."""
-    total = sum(width_of(l, ng) for kind, w, l, ng, gate, strips in items) + gap * (len(items) - 1)
-    x = -total / 2
-    for kind, w, l, ng, gate, strips in items:
-        size = width_of(l, ng)
-        side = "left" if x + size / 2 <= 0 else "right"
-        mos(row, kind, w, l, ng, x, gate, strips, side)
-        x += size + gap
-
-
-def alternate(ng, source, drain):
-    return [source if k % 2 == 0 else drain for k in range(ng + 1)]
-
-
-def dummy(kind, l, finger, net):
-    """Two-finger dummy with every terminal on one net."""
-    return (kind, 2 * finger, l, 2, net, [net] * 3)
-
-
-# Wells, taps and rings
-
-def rail(row, kind, net):
-    """Tap strip under a row, wider than its devices, tied at both ends."""
-    height = 0.78 if kind == "ptap1" else 1.0
-    x1, x2 = row.left - 1.6, row.right + 1.6
-    y2 = row.y - 0.9
-    pcell(kind, {"w": um(x2 - x1), "l": um(height)}, x1, y2 - height)
-    for px in (x1 + 0.5, x2 - 0.5):
-        via("via1", "m1", "m2", px, y2 - height / 2)
-        pin(net, px, y2 - height / 2, row.channel)
-    return x1, y2 - height, x2, y2
-
-
-def ring(kind, net, x1, y1, x2, y2, channel):
-    """Guard ring of four tap PCells, tied at its top corners."""
-    t = 0.78 if kind == "ptap1" else 1.0
-    # ntap1 puts its contacts 0.08 um from a short side, so its sides stop 0.3 um
-    # short of the top and bottom; Metal1 bridges every corner
-    gap = 0.3 if kind == "ntap1" else 0.0
-    low = pcell(kind, {"w": um(x2 - x1), "l": um(t)}, x1, y1)["m1"]
-    high = pcell(kind, {"w": um(x2 - x1), "l": um(t)}, x1, y2 - t)["m1"]
-    for sx in (x1, x2 - t):
-        side = pcell(kind, {"w": um(t), "l": um(y2 - y1 - 2 * t - 2 * gap)}, sx, y1 + t + gap)["m1"]
-        x_left, x_right = min(b.left for b in side), max(b.right for b in side)
-        rect("m1", x_left, min(b.bottom for b in low), x_right, min(b.bottom for b in side) + 0.3)
-        rect("m1", x_left, max(b.top for b in side) - 0.3, x_right, max(b.top for b in high))
-    for px in (x1 + t / 2, x2 - t / 2):
-        via("via1", "m1", "m2", px, y2 - t / 2)
-        pin(net, px, y2 - t / 2, channel)
-
-
-# Passives
-
-def cap(row, w, l, x, top_net, bottom_net, mirror=False, lift=0.0):
-    """MIM at (x, row.y + lift); both plates come out on its top edge to Metal2."""
-    shapes = pcell("cmim", {"w": um(w), "l": um(l)}, x, row.y + lift)
-    plate = shapes["tm1"][0]
-    edge = row.y + lift + l
-    bottom_x = x + 0.3 if not mirror else x + w - 0.3
-    plate_x = plate.right - 0.82 if not mirror else plate.left + 0.82
-
-    # bottom plate: Metal5 tab up to a stack
-    rect("m5", bottom_x - 0.3, edge, bottom_x + 0.3, edge + 1.6)
-    stack(bottom_x, edge + 1.3)
-    pin(bottom_net, bottom_x, edge + 1.3, row.channel)
-
-    # top plate: TopMetal1 tab to TopVia1 on a Metal5 island, then a stack
-    island = edge + 1.6
-    rect("tm1", plate_x - 0.82, plate.top - 1.0, plate_x + 0.82, island + 0.82)
-    square("topvia1", plate_x, island, 0.42)
-    rect("m5", plate_x - 0.4, island - 0.4, plate_x + 0.4, island + 1.2)
-    stack(plate_x, island + 0.9)
-    pin(top_net, plate_x, island + 0.9, row.channel)
-    row.extend(x - 0.6, x + w + 0.6, island + 1.3)
-
-
-def stack(x, y):
-    """Vias from Metal5 down to Metal2."""
-    via("via4", "m4", "m5", x, y, STACK_PAD, PAD)
-    via("via3", "m3", "m4", x, y, STACK_PAD, STACK_PAD)
-    via("via2", "m2", "m3", x, y, PAD, STACK_PAD)
-
-
-def resistor(row, w, l, x, first, second, lift=0.0):
-    """rppd in equal series segments joined in Metal1; returns the right edge."""
-    count = max(1, math.ceil(l / SEGMENT - 1e-9))
-    length = round(l / count, 2)
-    pitch = w + 0.36     # implants and salicide block of neighbours merge
-    y = row.y + lift
-    for k in range(count):
-        pcell("rppd", {"w": um(w), "l": um(length)}, x + k * pitch, y)
-    low, high = y - 0.28, y + length + 0.28
-    for k in range(count - 1):
-        yy = high if k % 2 == 0 else low
-        rect("m1", x + k * pitch + 0.02, yy - 0.15, x + (k + 1) * pitch + w - 0.02, yy + 0.15)
-
-    # first end: bottom of the first segment, out to the left
-    rect("m1", x - 0.75, low - 0.15, x + w - 0.02, low + 0.15)
-    via("via1", "m1", "m2", x - 0.6, low)
-    pin(first, x - 0.6, low, row.channel)
-
-    # second end: top or bottom of the last segment
-    last = x + (count - 1) * pitch
-    if count % 2:
-        via("via1", "m1", "m2", last + w / 2, high)
-        pin(second, last + w / 2, high, row.channel)
-        right = last + w
-    else:
-        rect("m1", last + 0.02, low - 0.15, last + w + 0.75, low + 0.15)
-        via("via1", "m1", "m2", last + w + 0.6, low)
-        pin(second, last + w + 0.6, low, row.channel)
-        right = last + w + 0.75
-    row.extend(x - 0.75, right, high + 0.3)
-    return right
-
-
-# Channels and the spine
-
-def channel(row):
-    """Tracks of the row's channel above it; returns the y where the next row may start.
-    Power nets get a wide track each. The other nets share tracks where their spans,
-    out to their trunks, leave room: left edge first, a pair on one track."""
-    spans = {}
-    for net, x, y in pins[row.channel]:
-        x1, x2 = spans.get(net, (x, x))
-        spans[net] = (min(x1, x), max(x2, x))
-    for net, (x1, x2) in spans.items():
-        grow = max(0.2, (1.0 - (x2 - x1)) / 2)
-        x1, x2 = x1 - grow, x2 + grow
-        if net in trunk:
-            tx, tw = trunk[net]
-            x1, x2 = min(x1, tx - tw / 2), max(x2, tx + tw / 2)
-        spans[net] = (x1, x2)
-
-    def apart(a, b):
-        return spans[a][1] + 0.6 <= spans[b][0] or spans[b][1] + 0.6 <= spans[a][0]
-
-    units = [pair for pair in PAIRS if pair[0] in spans and pair[1] in spans and apart(*pair)]
-    units += [(net,) for net in spans if net not in POWER and not any(net in unit for unit in units)]
-    units.sort(key=lambda unit: (min(spans[net][0] for net in unit), unit))
-    lanes = [[net] for net in POWER if net in spans]
-    for unit in units:
-        for lane in lanes:
-            if lane[0] not in POWER and all(apart(net, other) for net in unit for other in lane):
-                lane.extend(unit)
-                break
-        else:
-            lanes.append(list(unit))
-
-    y = row.top + 0.8
-    height = {}
-    for lane in lanes:
-        width = TRACK_POWER if lane[0] in POWER else TRACK
-        y += width / 2
-        for net in lane:
-            height[net] = (y, width)
-        y += width / 2 + SPACE3
-    for net, (x1, x2) in spans.items():
-        ty, width = height[net]
-        rect("m3", x1, ty - width / 2, x2, ty + width / 2)
-        if net in trunk:
-            tx, tw = trunk[net]
-            via_array("via3", tx, ty, tw, width)
-            ends.setdefault(net, []).append(ty)
-        elif net in PORTS:
-            label(net, "m3", x1 + 0.4, ty, 0.4, width)
-    for net, x, py in pins[row.channel]:
-        ty = height[net][0]
-        rect("m2", x - STUB / 2, py, x + STUB / 2, ty + PAD / 2)
-        via("via2", "m2", "m3", x, ty)
-    return y + 0.8
-
-
-def plan_spine():
-    """Give every net that meets more than one channel a trunk: pairs mirrored about the
-    middle, outermost first, the other nets between them in the order of their pins."""
-    where = {}
-    for index, channel_pins in enumerate(pins):
-        for net, x, y in channel_pins:
-            where.setdefault(net, {}).setdefault(index, []).append(x)
-    shared = {net for net in where if len(where[net]) > 1}
-    mean = {net: sum(sum(xs) for xs in where[net].values()) / sum(len(xs) for xs in where[net].values())
-            for net in shared}
-    pairs = sorted((pair for pair in PAIRS if set(pair) <= shared), key=lambda pair: (mean[pair[0]] - mean[pair[1]], pair))
-    middle = sorted(shared - {net for pair in pairs for net in pair}, key=lambda net: (mean[net], net))
-    order = [left for left, right in pairs] + middle + [right for left, right in reversed(pairs)]
-    widths = [TRUNK_POWER if net in POWER else TRUNK for net in order]
-    total = sum(widths) + SPACE4 * (len(order) - 1)
-    if total / 2 > SPINE_HALF:
-        raise SystemExit(f"the spine needs {total:.1f} um, more than {2 * SPINE_HALF} um")
-    x = -total / 2
-    planned = {}
-    for net, width in zip(order, widths):
-        planned[net] = (x + width / 2, width)
-        x += width + SPACE4
-    print(f"spine: {len(order)} trunks in {total:.1f} um")
-    return planned
-
-
-def draw_spine():
-    for net, (tx, tw) in trunk.items():
-        reach = (TRACK_POWER if net in POWER else TRACK) / 2 + 0.1
-        rect("m4", tx - tw / 2, min(ends[net]) - reach, tx + tw / 2, max(ends[net]) + reach)
-        if net in PORTS:
-            label(net, "m4", tx, max(ends[net]), tw, 2 * reach)
-
-
-def via_array(cut, x, y, w, h):
-    """As many cuts as fit where a track crosses its trunk."""
-    nx = max(1, int((w - 0.1 + 0.22) / 0.41))
-    ny = max(1, int((h - 0.1 + 0.22) / 0.41))
-    for i in range(nx):
-        for j in range(ny):
-            square(cut, x + (i - (nx - 1) / 2) * 0.41, y + (j - (ny - 1) / 2) * 0.41, VIA)
+def square(name, x, y, side):
+    x, y = snap(x), snap(y)
+    rect(name, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
 
 def label(net, metal, x, y, width, height):
@@ -459,289 +106,998 @@ def label(net, metal, x, y, width, height):
     top.shapes(layout.layer(number, 25)).insert(pya.Text(net, pya.Trans(pya.Point(nm(x), nm(y)))))
 
 
-def new_row(y):
-    pins.append([])
-    return Row(y, len(pins) - 1)
+# Netlist
+
+class Device:
+    def __init__(self, name, model, nodes, params):
+        self.name = name
+        self.model = model
+        self.kind = PCELLS[model]
+        self.w = size(params.get("w", "0"))
+        self.l = size(params.get("l", "0"))
+        self.ng = int(params.get("ng", "1"))
+        if int(params.get("m", "1")) != 1:
+            raise SystemExit(f"{name}: m is not drawn; give every copy its own instance")
+        if self.kind in ("nmos", "pmos", "nmosHV", "pmosHV"):
+            self.d, self.g, self.s, self.b = nodes
+            self.finger = self.w / self.ng
+        elif self.kind == "cmim":
+            self.top, self.bottom = nodes
+        else:
+            self.a, self.b, self.body = nodes
+
+    def nets(self):
+        return {role: getattr(self, role) for role in ("d", "g", "s", "b", "top", "bottom", "a") if hasattr(self, role)}
 
 
-def hv_region(x1, y1, x2, y2):
-    rect("tgo", x1, y1, x2, y2)
+def read_decks():
+    cells = {}
+    body = None
+    for path in NETLISTS:
+        lines = []
+        with open(os.path.join(ROOT, path)) as deck:
+            for raw in deck:
+                line = raw.split(";")[0].rstrip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                else:
+                    lines.append(line)
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            key = words[0].lower()
+            if key == ".subckt":
+                body = cells[words[1]] = (words[2:], [])
+            elif key == ".ends":
+                body = None
+            elif body is not None and key.startswith("x"):
+                params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+                nodes = [word for word in words[1:] if "=" not in word]
+                body[1].append((words[0], nodes[:-1], nodes[-1], params))
+    return cells
 
 
-def nwell(x1, y1, x2, y2):
-    rect("nwell", x1, y1, x2, y2)
+def flatten(cells):
+    """Leaf devices of the top cell by dotted path. Inner nets keep their own
+    names (fold_n, not xota.fold_n) unless two cells use the same one."""
+    found = []
+
+    def walk(cell, path, mapping):
+        ports, body = cells[cell]
+        for name, nodes, model, params in body:
+            nets = [mapping.get(node, (path, node)) for node in nodes]
+            if model in cells:
+                walk(model, path + [name], dict(zip(cells[model][0], nets)))
+            else:
+                found.append((path + [name], model, nets, params))
+
+    walk(TOP, [], {port: ((), port) for port in cells[TOP][0]})
+    owners = {}
+    for _, _, nets, _ in found:
+        for scope, node in nets:
+            owners.setdefault(node, set()).add(tuple(scope))
+    devices = {}
+    for path, model, nets, params in found:
+        names = [node if len(owners[node]) == 1 else ".".join(list(scope) + [node]) for scope, node in nets]
+        devices[".".join(path)] = Device(".".join(path), model, names, params)
+    return devices, cells[TOP][0]
 
 
-def sized(name):
-    kind, w, l, ng = MOS[name]
-    return kind, w, l, ng
+DEVICES, PORTS = flatten(read_decks())
 
 
-def device(name, gate, strips):
-    kind, w, l, ng = sized(name)
-    return (kind, w, l, ng, gate, strips)
+def device(name):
+    """A device by its full path or by a unique ending (xm7, xmsh.xn)."""
+    if name in DEVICES:
+        return DEVICES[name]
+    hits = [full for full in DEVICES if full.endswith("." + name)]
+    if len(hits) != 1:
+        raise SystemExit(f"device {name}: {'no match' if not hits else 'ambiguous: ' + ', '.join(hits)}")
+    return DEVICES[hits[0]]
 
 
-def mirrored(item):
-    kind, w, l, ng, gate, strips = item
-    return (kind, w, l, ng, gate, list(reversed(strips)))
+def partner_map():
+    names = {}
+    for left, right in PARTNERS:
+        names[left], names[right] = right, left
+    for left, right in PARTNER_INSTANCES:
+        for full in DEVICES:
+            if full.startswith(left + "."):
+                names[full] = right + full[len(left):]
+                names[right + full[len(left):]] = full
+    return names
 
 
-def follower_pair(side):
-    """Inner and replica follower in one PCell, then their sinks: one inner strip for two replica strips."""
-    fb, out = "fb" + side, "out" + side
-    _, wi, li, ni = sized("follower_pair.xminner")
-    _, wr, lr, nr = sized("follower_pair.xmrep")
-    _, ws1, ls, ns1 = sized("follower_pair.xmsink1")
-    _, ws2, ls2, ns2 = sized("follower_pair.xmsink2")
-    if nr != 2 * ni or ns2 != 2 * ns1 or ni % 2 or ns1 % 2 or li != lr or ls != ls2 \
-            or abs(wi / ni - wr / nr) > 1e-6 or abs(ws1 / ns1 - ws2 / ns2) > 1e-6:
-        raise SystemExit("the follower pair is interdigitated 1:2 with equal fingers; redraw it for these sizes")
-    sources = [fb if k % 3 == 0 else out for k in range((ni + nr) // 2)]
-    follower = ["vddh"]
-    for net in sources:
-        follower += [net, "vddh"]
-    drains = [fb if k % 3 == 0 else out for k in range((ns1 + ns2) // 2)]
-    sink = ["vss"]
-    for net in drains:
-        sink += [net, "vss"]
-    gate = "gate" + side
-    return (("nmosHV", wi + wr, li, ni + nr, gate, follower),
-            ("nmosHV", ws1 + ws2, ls, ns1 + ns2, "vsink", sink),
-            wi / ni, ws1 / ns1)
+PARTNER = partner_map()
 
 
-def cap_row(row, left, right, spacing=3.0, clear=0.0):
-    """Caps mirrored about x = 0, top edges in line: left runs outward from the middle,
-    right likewise. Each entry is (table name, top plate net, bottom plate net)."""
-    tallest = max(CAP[name][1] for name, _, _ in left + right)
-    x = -clear
-    for name, top_net, bottom_net in left:
-        w, l = CAP[name]
-        x -= w
-        cap(row, w, l, x, top_net, bottom_net, lift=tallest - l)
-        x -= spacing
-    x = clear
-    for name, top_net, bottom_net in right:
-        w, l = CAP[name]
-        cap(row, w, l, x, top_net, bottom_net, mirror=True, lift=tallest - l)
-        x += w + spacing
+# Drawing frames. A row is drawn in its own frame: x as placed, y out from the
+# row's gate side, which faces down in an upright row and up in a flipped one.
+
+class Frame:
+    def __init__(self, dx, base, sign):
+        self.dx, self.base, self.sign = dx, base, sign
+
+    def y(self, local):
+        return self.base + self.sign * local
+
+    def rect(self, name, x1, y1, x2, y2):
+        rect(name, self.dx + x1, self.y(y1), self.dx + x2, self.y(y2))
+
+    def square(self, name, x, y, side):
+        square(name, self.dx + x, self.y(y), side)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, VIA)
+        self.square("m1", x, y, PAD)
+        self.square("m2", x, y, PAD)
+
+    def pcell(self, cell):
+        flip = pya.Trans.M0 if self.sign < 0 else pya.Trans.R0
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(flip, nm(self.dx), nm(self.base))))
+
+    def direction(self, side):
+        """World direction of the gate side ("near") or the far side of a row."""
+        return ("down" if self.sign > 0 else "up") if side == "near" else ("up" if self.sign > 0 else "down")
+
+
+CACHE = {}
+
+
+def pcell(kind, params):
+    """One kit PCell, built once for each set of parameters."""
+    key = (kind, tuple(sorted(params.items())))
+    if key not in CACHE:
+        cell = layout.create_cell(kind, "SG13_dev", params)
+        if cell is None:
+            raise SystemExit(f"PCell {kind} {params} could not be built")
+        CACHE[key] = cell
+    return CACHE[key]
+
+
+def shapes_of(cell, name):
+    found = []
+    it = cell.begin_shapes_rec(layer[name])
+    while not it.at_end():
+        found.append(it.shape().dbox.transformed(it.dtrans()))
+        it.next()
+    return found
+
+
+# Placed items. Each knows its outline in its own frame, draws itself, and
+# hands its pins (net, x, y, direction) to the channel above or below.
+
+class Fingers:
+    """One MOS PCell. strips are the source and drain nets from left to right
+    and roles what each strip is ("s" or "d") to its fingers; gates the gate
+    net of each finger and owners its device. Fingers on a second gate net
+    are contacted on the far side."""
+
+    def __init__(self, kind, l, finger, strips, roles, gates, owners, routes, gate_side="left", bulk=None):
+        self.kind, self.l, self.finger = kind, l, finger
+        self.strips, self.roles, self.gates, self.owners = strips, roles, gates, owners
+        self.routes = routes          # role ("s", "d", "g") or "strips": "up" or "down"
+        self.gate_side = gate_side
+        self.bulk = bulk
+        self.ng = len(gates)
+        self.width = self.ng * (l + 0.38) + 0.30
+        self.gate_nets = list(dict.fromkeys(gates))
+        if len(self.gate_nets) > 2:
+            raise SystemExit("a finger row takes two gate nets at most")
+        self.hv = kind.endswith("HV")
+        self.well = bulk if kind.startswith("pmos") else None
+        self.tap = ("ntap1", bulk) if self.well else ("ptap1", "vss")
+
+    def extent(self):
+        gx = self.gate_x()
+        return min(0.0, min(gx) - PAD / 2), max(self.width, max(gx) + PAD / 2)
+
+    def heights(self):
+        far = self.finger + (0.55 if len(self.gate_nets) > 1 else 0.0)
+        return -(RAIL + 1.0), far + (0.7 if self.hv else 0.35)
+
+    def gate_x(self):
+        left, right = -GATE_VIA, self.width + GATE_VIA
+        if len(self.gate_nets) == 1:
+            return [left if self.gate_side == "left" else right]
+        return [left, right] if self.gate_side == "left" else [right, left]
+
+    def mirrored(self):
+        """The same PCell for the partner devices, left and right exchanged."""
+        owners = [PARTNER.get(o, o) for o in reversed(self.owners)]
+        twins = [DEVICES[o] if o else None for o in owners]
+        strips = []
+        for k, (net, role) in enumerate(zip(reversed(self.strips), reversed(self.roles))):
+            beside = [twins[j] for j in (k - 1, k) if 0 <= j < len(twins) and twins[j]]
+            strips.append(getattr(beside[0], role) if beside else net)
+        gates = [twin.g if twin else net for twin, net in zip(twins, reversed(self.gates))]
+        bulk = next((twin.b for twin in twins if twin), self.bulk)
+        side = "right" if self.gate_side == "left" else "left"
+        return Fingers(self.kind, self.l, self.finger, strips, list(reversed(self.roles)), gates, owners,
+                       self.routes, side, bulk)
+
+    def route(self, net, role):
+        return self.routes.get(net, self.routes.get(role))
+
+    def draw(self, frame, pins):
+        cell = pcell(self.kind, {"w": um(self.finger * self.ng), "l": um(self.l), "ng": self.ng})
+        frame.pcell(cell)
+        centres = sorted({round((b.left + b.right) / 2, 4) for b in shapes_of(cell, "m1")})
+        fingers = sorted({round((b.left + b.right) / 2, 4) for b in shapes_of(cell, "poly")})
+        if len(centres) != self.ng + 1 or len(fingers) != self.ng:
+            raise SystemExit(f"{self.kind} {self.finger}/{self.l} x{self.ng}: unexpected PCell strips")
+        fw = self.finger
+
+        # source and drain strips to the channel on either side
+        vias = max(1, min(4, int(fw / 0.8)))
+        for cx, net, role in zip(centres, self.strips, self.roles):
+            way = self.route(net, role) or self.routes["strips"]
+            near = way == frame.direction("near")
+            ys = [0.25 + 0.45 * j if near else fw - 0.25 - 0.45 * j for j in range(vias)]
+            for y in ys:
+                frame.square("via1", cx, y, VIA)
+            frame.rect("m1", cx - PAD / 2, min(ys) - PAD / 2, cx + PAD / 2, max(ys) + PAD / 2)
+            frame.rect("m2", cx - STUB / 2, min(ys) - PAD / 2, cx + STUB / 2, max(ys) + PAD / 2)
+            pins.append((net, frame.dx + cx, frame.y(ys[0] if near else ys[0]), way))
+
+        # gates: a bar on the gate side, or heads on both sides for two nets
+        for index, (gate, gx) in enumerate(zip(self.gate_nets, self.gate_x())):
+            mine = [fx for fx, net in zip(fingers, self.gates) if net == gate]
+            sign = -1 if index == 0 else 1
+            edge = 0.0 if index == 0 else fw
+            lo, hi = edge + sign * 0.18, edge + sign * 0.51
+            if len(self.gate_nets) == 1:
+                frame.rect("poly", mine[0] - 0.15, lo, mine[-1] + 0.15, hi)
+            else:
+                for fx in mine:
+                    frame.rect("poly", fx - 0.15, lo, fx + 0.15, hi)
+            for fx in mine:
+                frame.rect("cont", fx - 0.08, edge + sign * 0.28, fx + 0.08, edge + sign * 0.44)
+            reach = [min(gx - PAD / 2, mine[0] - 0.13), max(gx + PAD / 2, mine[-1] + 0.13)]
+            frame.rect("m1", reach[0], edge + sign * 0.23, reach[1], edge + sign * 0.49)
+            frame.via1(gx, edge + sign * 0.36)
+            way = self.route(gate, "g") or self.routes["strips"]
+            pins.append((gate, frame.dx + gx, frame.y(edge + sign * 0.36), way))
+
+
+def mos(name, routes, gate_side="left", fingers=None, first="s"):
+    """A device, or `fingers` of it, as one PCell: sources and drains alternate from the left."""
+    dev = device(name)
+    ng = fingers or dev.ng
+    roles = [("s", "d")[(k + (first == "d")) % 2] for k in range(ng + 1)]
+    strips = [getattr(dev, role) for role in roles]
+    return Fingers(dev.kind, dev.l, dev.finger, strips, roles, [dev.g] * ng, [dev.name] * ng, routes, gate_side, dev.b)
+
+
+def split(name, parts, routes, gate_side="left"):
+    """A device as several PCells of nearly equal finger counts."""
+    ng = device(name).ng
+    counts = [ng // parts + (1 if k < ng % parts else 0) for k in range(parts)]
+    return [mos(name, routes, gate_side, count) for count in counts]
+
+
+def interleave(groups, pattern, shared, routes, gate_side="left"):
+    """Devices of two groups in one PCell, two fingers at a time around a strip
+    of their own, between strips of the shared terminal (role "s" or "d").
+    pattern names the group of each finger pair from the left."""
+    queue = {letter: [device(name) for name in names] for letter, names in groups.items()}
+    left = {letter: [dev.ng for dev in devs] for letter, devs in queue.items()}
+    first = next(iter(queue.values()))[0]
+    other = "d" if shared == "s" else "s"
+    strips, gates, owners = [getattr(first, shared)], [], []
+    for letter in pattern:
+        picked = []
+        for _ in range(2):
+            devs, counts = queue[letter], left[letter]
+            while devs and counts[0] == 0:
+                devs.pop(0)
+                counts.pop(0)
+            if not devs:
+                raise SystemExit(f"pattern {pattern} needs more fingers of group {letter}")
+            dev = devs[0]
+            counts[0] -= 1
+            picked.append(dev)
+        for dev in picked:
+            if (dev.kind, dev.l, round(dev.finger, 4), getattr(dev, shared)) != \
+                    (first.kind, first.l, round(first.finger, 4), getattr(first, shared)):
+                raise SystemExit(f"{dev.name} does not match {first.name} in kind, length, finger or {shared}")
+        if getattr(picked[0], other) != getattr(picked[1], other) or picked[0].g != picked[1].g:
+            raise SystemExit(f"{picked[0].name} and {picked[1].name} share a strip but differ in nets")
+        strips += [getattr(picked[0], other), getattr(first, shared)]
+        gates += [picked[0].g, picked[1].g]
+        owners += [picked[0].name, picked[1].name]
+    for letter, counts in left.items():
+        if sum(counts):
+            raise SystemExit(f"pattern {pattern} leaves {sum(counts)} fingers of group {letter} undrawn")
+    roles = [shared if k % 2 == 0 else other for k in range(len(strips))]
+    return Fingers(first.kind, first.l, first.finger, strips, roles, gates, owners, routes, gate_side, first.b)
+
+
+def dummy(kind, l, finger, net, ng=1):
+    """Edge dummy with every terminal on one net."""
+    return Fingers(kind, l, finger, [net] * (ng + 1), ["s"] * (ng + 1), [net] * ng, [None] * ng, {"strips": "up"},
+                   "left", net)
+
+
+def common_centroid(pairs):
+    """Finger pairs of two devices, A and B, with one centroid: ABBA BAAB
+    repeated, so that each end of the row carries a different device."""
+    if pairs % 2:
+        raise SystemExit(f"a common-centroid row needs an even number of finger pairs a device, not {pairs}")
+    return "ABBABAAB" * (pairs // 4) + "ABBA" * (pairs % 4 // 2)
+
+
+def ratio_pattern(single, double):
+    """One A pair to two B pairs, each group of three centred: BAB BAB ..."""
+    if double != 2 * single:
+        raise SystemExit(f"the 1:2 pattern needs twice the fingers in B: {single} and {double}")
+    return "BAB" * single
+
+
+def stack(x, y):
+    """Vias from Metal5 down to a Metal2 pad."""
+    for cut, lower, upper, low_pad, high_pad in (("via4", "m4", "m5", STACK_PAD, PAD),
+                                                 ("via3", "m3", "m4", STACK_PAD, STACK_PAD),
+                                                 ("via2", "m2", "m3", PAD, STACK_PAD)):
+        square(cut, x, y, VIA)
+        square(lower, x, y, low_pad)
+        square(upper, x, y, high_pad)
+
+
+class Cap:
+    """A MIM. Each exit takes a plate ("top" or "bottom") out of the top or
+    bottom edge ("up", "down") at a place given as a fraction of the width:
+    the top plate through TopMetal1 and TopVia1 onto a Metal5 island, the
+    bottom plate on a Metal5 tab, each then down a via stack to Metal2."""
+
+    hv = False
+    well = None
+    tap = None
+    finger = 0.0
+
+    def __init__(self, name, *exits):
+        self.dev = device(name)
+        self.w, self.l = self.dev.w, self.dev.l
+        self.tall = self.l
+        self.exits = exits or (("top", "up", 0.9), ("bottom", "up", 0.1))
+        self.lift = 0.0
+        self.owners = [self.dev.name]
+
+    def extent(self):
+        return -0.6, self.w + 0.6
+
+    def heights(self):
+        ways = [way for _, way, _ in self.exits]
+        return (self.lift - (3.2 if "down" in ways else 0.6),
+                self.lift + self.l + (3.2 if "up" in ways else 0.6))
+
+    def mirrored(self):
+        return Cap(PARTNER.get(self.dev.name, self.dev.name),
+                   *[(plate, way, 1.0 - at) for plate, way, at in self.exits])
+
+    def draw(self, frame, pins):
+        x0, y0 = frame.dx, frame.y(self.lift)
+        top.insert(pya.CellInstArray(pcell("cmim", {"w": um(self.w), "l": um(self.l)}).cell_index(),
+                                     pya.Trans(nm(x0), nm(y0))))
+        self.stacks = []
+        for plate, way, at in self.exits:
+            sign = 1 if way == "up" else -1
+            edge = y0 + self.l if way == "up" else y0
+            if plate == "bottom":
+                x = x0 + min(max(at * self.w, 0.3), self.w - 0.3)
+                rect("m5", x - 0.3, edge, x + 0.3, edge + sign * 1.6)
+                y = edge + sign * 1.3
+            else:
+                x = x0 + min(max(at * self.w, 0.82), self.w - 0.82)
+                island = edge + sign * 1.6
+                rect("tm1", x - 0.82, edge - sign * 0.96, x + 0.82, island + sign * 0.82)
+                square("topvia1", x, island, 0.42)
+                rect("m5", x - 0.4, island - sign * 0.4, x + 0.4, island + sign * 1.2)
+                y = island + sign * 0.9
+            stack(x, y)
+            self.stacks.append(x)
+            pins.append((getattr(self.dev, plate), x, y, way))
+
+
+class Space:
+    """Room left empty in a row."""
+
+    hv = False
+    well = None
+    tap = None
+    finger = 0.0
+    lift = 0.0
+    tall = 0.0
+    owners = []
+
+    def __init__(self, width):
+        self.width = width
+
+    def extent(self):
+        return 0.0, self.width
+
+    def heights(self):
+        return 0.0, 0.0
+
+    def mirrored(self):
+        return Space(self.width)
+
+    def draw(self, frame, pins):
+        pass
+
+
+class Res:
+    """A poly resistor in equal series segments joined in Metal1. End a sits at
+    the bottom of the first segment, end b at the far end of the last."""
+
+    hv = False
+    well = None
+    tap = None
+    finger = 0.0
+    lift = 0.0
+
+    def __init__(self, name, routes=None, longest=12.0, mirror=False):
+        self.dev = device(name)
+        self.routes = routes or {"a": "down", "b": "up"}
+        self.longest, self.mirror = longest, mirror
+        self.count = max(1, math.ceil(self.dev.l / longest - 1e-9))
+        self.length = round(self.dev.l / self.count, 2)
+        self.tall = self.length
+        self.pitch = self.dev.w + 0.36     # implants and salicide blocks of neighbours merge
+        last = (self.count - 1) * self.pitch
+        self.span = 0.75 + last + self.dev.w + (0.75 if self.count % 2 == 0 else 0.0)
+        self.owners = [self.dev.name]
+
+    def extent(self):
+        return 0.0, self.span
+
+    def heights(self):
+        return self.lift - 0.7, self.lift + self.length + 0.7
+
+    def mirrored(self):
+        return Res(PARTNER.get(self.dev.name, self.dev.name), self.routes, self.longest, not self.mirror)
+
+    def draw(self, frame, pins):
+        frame = Frame(frame.dx, frame.y(self.lift), frame.sign)
+        w = self.dev.w
+        mx = (lambda x: self.span - x) if self.mirror else (lambda x: x)  # noqa: E731
+        box = lambda name, x1, y1, x2, y2: frame.rect(name, mx(x1 + 0.75), y1, mx(x2 + 0.75), y2)  # noqa: E731
+        cell = pcell(self.dev.kind, {"w": um(w), "l": um(self.length)})
+        flip = pya.Trans.M0 if frame.sign < 0 else pya.Trans.R0
+        for k in range(self.count):
+            left = mx(0.75 + k * self.pitch + (w if self.mirror else 0.0))
+            top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(flip, nm(frame.dx + left), nm(frame.base))))
+        low, high = -0.28, self.length + 0.28
+        for k in range(self.count - 1):
+            y = high if k % 2 == 0 else low
+            box("m1", k * self.pitch + 0.02, y - 0.15, (k + 1) * self.pitch + w - 0.02, y + 0.15)
+
+        box("m1", -0.75, low - 0.15, w - 0.02, low + 0.15)
+        ends = [("a", -0.6, low)]
+        last = (self.count - 1) * self.pitch
+        if self.count % 2:
+            ends.append(("b", last + w / 2, high))
+        else:
+            box("m1", last + 0.02, low - 0.15, last + w + 0.75, low + 0.15)
+            ends.append(("b", last + w + 0.6, low))
+        for end, x, y in ends:
+            frame.via1(mx(x + 0.75), y)
+            pins.append((getattr(self.dev, end), frame.dx + mx(x + 0.75), frame.y(y), self.routes[end]))
+
+
+# Rows
+
+class Row:
+    """Items side by side, centred on x = 0. An upright row has its gates and
+    taps below, a flipped one above. Caps in a row line up by their top edges
+    if align is "top"."""
+
+    def __init__(self, items, flip=False, gap=GAP, align="bottom", name=""):
+        self.items, self.flip, self.gap, self.align, self.name = items, flip, gap, align, name
+        if align == "top":
+            tallest = max(item.tall for item in items)
+            for item in items:
+                item.lift = tallest - item.tall
+        self.place()
+
+    def group(self, item):
+        return (item.tap, item.hv, item.well)
+
+    def spacing(self, a, b):
+        if self.group(a) == self.group(b):
+            return self.gap
+        if a.tap and b.tap and a.tap[0] == b.tap[0] == "ntap1":
+            return GAP_NTAP       # the buried layer of two tap strips
+        return GAP_WELL
+
+    def place(self):
+        self.x, right = [], None
+        for index, item in enumerate(self.items):
+            left, width = item.extent()
+            if index:
+                gap = self.spacing(self.items[index - 1], item)
+                self.x.append(right + gap - left)
+            else:
+                self.x.append(-left)
+            right = self.x[-1] + width
+        lows = [x + item.extent()[0] for x, item in zip(self.x, self.items)]
+        shift = -(min(lows) + right) / 2
+        self.x = [round(x + shift, 2) for x in self.x]
+        self.left, self.right = min(lows) + shift, right + shift
+        for _, left, right, _, _ in self.runs(lambda item: item.tap):
+            self.left, self.right = min(self.left, left - RAIL_END - 0.7), max(self.right, right + RAIL_END + 0.7)
+        taps = any(item.tap for item in self.items)
+        self.low = min(item.heights()[0] for item in self.items) - (0.9 if taps else 0.0)
+        self.high = max(item.heights()[1] for item in self.items)
+        self.obstacles = []
+
+    def bottom(self, base):
+        return base - self.high if self.flip else base + self.low
+
+    def top_edge(self, base):
+        return base - self.low if self.flip else base + self.high
+
+    def runs(self, key):
+        """Neighbouring items that share a key value, as (value, left, right, tallest finger, items)."""
+        found = []
+        for x, item in zip(self.x, self.items):
+            value = key(item)
+            left, right = x + item.extent()[0], x + item.extent()[1]
+            if found and found[-1][0] == value:
+                found[-1][2] = right
+                found[-1][3] = max(found[-1][3], item.finger)
+                found[-1][4].append(item)
+            else:
+                found.append([value, left, right, item.finger, [item]])
+        return [run for run in found if run[0]]
+
+    def draw(self, base):
+        sign = -1 if self.flip else 1
+        pins = []
+        self.obstacles = []
+        for x, item in zip(self.x, self.items):
+            item.draw(Frame(x, base, sign), pins)
+            if isinstance(item, Cap):
+                self.obstacles += item.stacks
+        frame = Frame(0.0, base, sign)
+
+        # tap strips on the gate side, tied at both ends
+        for (kind, net, hv), left, right, _, _ in self.runs(lambda item: item.tap and (*item.tap, item.hv)):
+            height = 1.0 if kind == "ntap1" else 0.78
+            x1, x2 = left - RAIL_END, right + RAIL_END
+            cell = pcell(kind, {"w": um(x2 - x1), "l": um(height)})
+            flip = pya.Trans.M0 if sign < 0 else pya.Trans.R0
+            top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(flip, nm(x1), nm(frame.y(-RAIL - height)))))
+            for px in (x1 + 0.45, x2 - 0.45):
+                frame.via1(px, -RAIL - height / 2)
+                pins.append((net, px, frame.y(-RAIL - height / 2), frame.direction("near")))
+
+        # wells and thick oxide, over the tap strips
+        for net, left, right, tallest, items in self.runs(lambda item: item.well):
+            margin = 0.7 if any(item.hv for item in items) else 0.35
+            frame.rect("nwell", left - RAIL_END - margin, -RAIL - 1.0 - margin, right + RAIL_END + margin,
+                       tallest + margin + 0.15)
+        for _, left, right, tallest, items in self.runs(lambda item: item.hv):
+            frame.rect("tgo", left - RAIL_END - 0.3, -RAIL - 1.0 - 0.3, right + RAIL_END + 0.3, tallest + 0.75)
+        return pins
+
+
+# Wiring. The pattern is fixed, not searched: every strip, gate, tap end and
+# plate is lifted on its own Metal2 stub straight up or down into the channel
+# between its row and the next. There each net has one Metal3 track, packed
+# left edge first, with a net whose stubs rise from below kept under a net
+# whose stubs drop from above at the same place. A net that meets more than
+# one channel gets one Metal4 trunk, as near the middle of its pins as the
+# trunks already placed allow; vss, vdd and vddh run on trunks at both sides.
+
+class Channel:
+    def __init__(self):
+        self.pins = []           # (net, x, y, side): side "below" rises from the row under the channel
+
+    def nets(self):
+        return list(dict.fromkeys(net for net, _, _, _ in self.pins))
+
+
+def pack(channel, trunks, edges):
+    """Tracks of one channel: {net: lane}, and the lanes as (width, space below)."""
+    spans = {}
+    for net, x, _, _ in channel.pins:
+        x1, x2 = spans.get(net, (x, x))
+        spans[net] = (min(x1, x), max(x2, x))
+    for net, (x1, x2) in list(spans.items()):
+        grow = max(0.25, (1.0 - (x2 - x1)) / 2)
+        x1, x2 = x1 - grow, x2 + grow
+        if net in POWER:
+            x1, x2 = edges[net][0] - TRUNK_POWER / 2, edges[net][1] + TRUNK_POWER / 2
+        elif net in trunks:
+            x1, x2 = min(x1, trunks[net] - TRUNK / 2 - 0.1), max(x2, trunks[net] + TRUNK / 2 + 0.1)
+        spans[net] = (x1, x2)
+
+    # a stub from below and one from above at the same place: the lower net first
+    under = {net: set() for net in spans}
+    below = [(net, x) for net, x, _, side in channel.pins if side == "below"]
+    above = [(net, x) for net, x, _, side in channel.pins if side == "above"]
+    for net_b, xb in below:
+        for net_a, xa in above:
+            if net_a != net_b and abs(xa - xb) < STUB_ROOM:
+                under[net_a].add(net_b)
+
+    def apart(a, b):
+        room = 1.2 if a in QUIET or b in QUIET else 0.6
+        return spans[a][1] + room <= spans[b][0] or spans[b][1] + room <= spans[a][0]
+
+    lane_of, lanes = {}, []
+    waiting = set(spans)
+    while waiting:
+        ready = sorted((net for net in waiting if under[net] <= set(lane_of)), key=lambda n: (spans[n][0], n))
+        if not ready:
+            raise SystemExit(f"{channel.name}: stubs from both sides cross for nets {sorted(waiting)}")
+        lane = []
+        for net in ready:
+            if net in POWER:
+                if not lane:
+                    lane = [net]
+                    break
+                continue
+            if any(other in POWER for other in lane):
+                continue
+            if all(apart(net, other) for other in lane) and all(lane_of.get(n) != len(lanes) for n in under[net]):
+                lane.append(net)
+        for net in lane:
+            lane_of[net] = len(lanes)
+            waiting.discard(net)
+        lanes.append(lane)
+    return spans, lane_of, lanes
+
+
+class Plan:
+    def __init__(self, rows):
+        self.rows = rows
+        self.channels = [Channel() for _ in range(len(rows) + 1)]
+        for index, channel in enumerate(self.channels):
+            below = rows[index - 1].name if index else "edge"
+            above = rows[index].name if index < len(rows) else "edge"
+            channel.name = f"channel {index} ({below} to {above})"
+
+    def collect(self, pins_by_row):
+        for channel in self.channels:
+            channel.pins = []
+        for index, pins in enumerate(pins_by_row):
+            for net, x, y, way in pins:
+                if way == "up":
+                    self.channels[index + 1].pins.append((net, x, y, "below"))
+                else:
+                    self.channels[index].pins.append((net, x, y, "above"))
+
+    def edges(self):
+        """x of the power trunks, left and right, outermost first: vss, vdd, vddh."""
+        left = min(row.left for row in self.rows) - 1.0
+        right = max(row.right for row in self.rows) + 1.0
+        found = {}
+        for k, net in enumerate(reversed(POWER)):
+            offset = TRUNK_POWER / 2 + k * (TRUNK_POWER + SPACE4)
+            found[net] = (left - offset, right + offset)
+        return found
+
+    def place_trunks(self):
+        reach = {}
+        for index, channel in enumerate(self.channels):
+            for net, x, _, _ in channel.pins:
+                if net not in POWER:
+                    reach.setdefault(net, {}).setdefault(index, []).append(x)
+        wanted = {net: sorted(x for xs in where.values() for x in xs) for net, where in reach.items() if len(where) > 1}
+        span = {net: (min(reach[net]), max(reach[net])) for net in wanted}
+        order = sorted(wanted, key=lambda net: (net not in QUIET, span[net][1] - span[net][0], net))
+        lo = min(row.left for row in self.rows)
+        hi = max(row.right for row in self.rows)
+        placed = {}
+        for net in order:
+            xs = wanted[net]
+            want = xs[len(xs) // 2]
+            first, last = span[net]
+            blocked = [x for row in self.rows[first:last] for x in row.obstacles]
+            for step in range(0, 4000):
+                x = want + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
+                if not lo <= x <= hi:
+                    continue
+                if any(abs(x - bx) < TRUNK / 2 + STACK_PAD / 2 + SPACE4 for bx in blocked):
+                    continue
+                clash = False
+                for other, ox in placed.items():
+                    o1, o2 = span[other]
+                    if o2 < first or o1 > last:
+                        continue
+                    room = SPACE4_QUIET if net in QUIET or other in QUIET else SPACE4
+                    if abs(x - ox) < TRUNK + room:
+                        clash = True
+                        break
+                if not clash:
+                    placed[net] = round(x, 3)
+                    break
+            else:
+                raise SystemExit(f"no room for the trunk of {net}")
+        self.trunks = placed
+        self.spans = span
+
+
+
+
+def lane_heights(lanes):
+    """Centre of each lane above the channel floor, and the channel height."""
+    y, centres, previous = CLEAR, [], None
+    for lane in lanes:
+        width = TRACK_POWER if lane[0] in POWER else TRACK
+        quiet = any(net in QUIET for net in lane) or (previous and any(net in QUIET for net in previous))
+        if previous is not None:
+            y += SPACE3_QUIET if quiet else SPACE3
+        centres.append(y + width / 2)
+        y += width
+        previous = lane
+    return centres, max(y + CLEAR, 1.0)
+
+
+def new_layout():
+    global layout, top, layer
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(TOP)
+    layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+    CACHE.clear()
+
+
+def wire(plan, bases, floors):
+    """Tracks, stubs and trunks of every channel."""
+    edges = plan.edges()
+    ends = {}
+    labelled = set()
+    for index, channel in enumerate(plan.channels):
+        spans, lane_of, lanes = plan.packs[index]
+        centres, _ = lane_heights(lanes)
+        width = {net: TRACK_POWER if net in POWER else TRACK for net in spans}
+        ty = {net: floors[index] + centres[lane] for net, lane in lane_of.items()}
+        for net, (x1, x2) in spans.items():
+            rect("m3", x1, ty[net] - width[net] / 2, x2, ty[net] + width[net] / 2)
+            if net in POWER:
+                for tx in edges[net]:
+                    via_array(tx, ty[net], TRUNK_POWER, TRACK_POWER)
+                ends.setdefault(net, []).append(ty[net])
+            elif net in plan.trunks:
+                via_array(plan.trunks[net], ty[net], TRUNK, TRACK)
+                ends.setdefault(net, []).append(ty[net])
+            if net in PORTS and net not in labelled and net not in plan.trunks and net not in POWER:
+                label(net, "m3", x1 + 0.3, ty[net], 0.4, TRACK)
+                labelled.add(net)
+        landed = {}
+        for net, x, y, _ in sorted(channel.pins, key=lambda pin: pin[1]):
+            rect("m2", x - STUB / 2, y, x + STUB / 2, ty[net])
+            near = landed.get(net)
+            if near is not None and x - near < 0.6:
+                # a second stub this close shares the via of the first
+                rect("m2", near - PAD / 2, ty[net] - PAD / 2, x + PAD / 2, ty[net] + PAD / 2)
+                continue
+            landed[net] = x
+            square("via2", x, ty[net], VIA)
+            square("m2", x, ty[net], PAD)
+            square("m3", x, ty[net], PAD)
+
+    for net, heights in ends.items():
+        wide = net in POWER
+        reach = (TRACK_POWER if wide else TRACK) / 2 + 0.1
+        for tx in (edges[net] if wide else [plan.trunks[net]]):
+            tw = TRUNK_POWER if wide else TRUNK
+            rect("m4", tx - tw / 2, min(heights) - reach, tx + tw / 2, max(heights) + reach)
+            if net in PORTS and net not in labelled:
+                label(net, "m4", tx, max(heights), tw, 2 * reach)
+                labelled.add(net)
+    return labelled
+
+
+def via_array(x, y, w, h):
+    """As many Via3 cuts as fit where a track crosses its trunk."""
+    nx = max(1, int((w - 0.1 + 0.22) / 0.41))
+    ny = max(1, int((h - 0.1 + 0.22) / 0.41))
+    for i in range(nx):
+        for j in range(ny):
+            square("via3", x + (i - (nx - 1) / 2) * 0.42, y + (j - (ny - 1) / 2) * 0.42, VIA)
+
+
+def account(rows):
+    """Every device of the decks drawn once, with all its fingers."""
+    fingers = {}
+    for row in rows:
+        for item in row.items:
+            for owner in item.owners:
+                if owner is not None:
+                    fingers[owner] = fingers.get(owner, 0) + 1
+    problems = []
+    for name, dev in DEVICES.items():
+        want = dev.ng if dev.kind in ("nmos", "pmos", "nmosHV", "pmosHV") else 1
+        if fingers.get(name, 0) != want:
+            problems.append(f"{name}: {fingers.get(name, 0)} of {want}")
+    problems += [f"{name}: not in the decks" for name in fingers if name not in DEVICES]
+    if problems:
+        raise SystemExit("devices drawn wrongly:\n  " + "\n  ".join(problems))
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
-    start()
-    build()
-    trunk.update(plan_spine())
-    start()
-    build()
-    draw_spine()
+
+    # first pass: rows at zero height, for the pins of each channel
+    new_layout()
+    rows = floorplan()
+    account(rows)
+    plan = Plan(rows)
+    plan.collect([row.draw(0.0) for row in rows])
+    plan.place_trunks()
+    edges = plan.edges()
+    plan.packs = [pack(channel, plan.trunks, edges) for channel in plan.channels]
+
+    # heights: each channel, then the row above it
+    floors, bases, y = [], [], 0.0
+    for index, row in enumerate(rows):
+        y = round(y, 2)
+        floors.append(y)
+        y += lane_heights(plan.packs[index][2])[1]
+        base = y + (row.high if row.flip else -row.low)
+        base = round(base, 2)
+        bases.append(base)
+        y = row.top_edge(base)
+    floors.append(round(y, 2))
+
+    # second pass: the drawing
+    new_layout()
+    rows = floorplan()
+    plan.rows = rows
+    plan.collect([row.draw(base) for row, base in zip(rows, bases)])
+    labelled = wire(plan, bases, floors)
+
+    # ports that reach no device in the core are brought out as labelled pads
+    spare = [net for net in PORTS if net not in labelled]
+    height = floors[-1] + lane_heights(plan.packs[-1][2])[1]
+    for k, net in enumerate(spare):
+        x = (k - (len(spare) - 1) / 2) * 3.0
+        rect("m3", x - 0.5, height + 0.3, x + 0.5, height + 0.6)
+        label(net, "m3", x, height + 0.45, 1.0, 0.3)
+    lonely = {}
+    for channel in plan.channels:
+        for net, x, y, _ in channel.pins:
+            lonely.setdefault(net, []).append((round(x, 2), round(y, 2)))
+    for net, places in lonely.items():
+        if len(places) == 1 and net not in PORTS:
+            print(f"warning: {net} has one pin, at {places[0]}")
+
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
     layout.write(out)
     box = top.dbbox()
-    print(f"core: {box.width():.1f} x {box.height():.1f} um, {out}")
+    print(f"core: {box.width():.1f} x {box.height():.1f} um = {box.width() * box.height():.0f} um2, "
+          f"{len(plan.trunks)} trunks, {out}")
+    if spare:
+        print("ports with no device: " + " ".join(spare))
 
 
-def build():
-    # sinks and followers inside one substrate ring, switches of the level
-    # shifters and the CMFB beside the followers
-    follow_p, sink_p, finger_f, finger_s = follower_pair("p")
-    follow_n, sink_n, _, _ = follower_pair("n")
-    _, _, l_sink, _ = sized("follower_pair.xmsink1")
-    _, _, l_follow, _ = sized("follower_pair.xminner")
-    ring_bottom = 0.0
-    sinks = new_row(ring_bottom + 1.9)
-    edge = dummy("nmosHV", l_sink, finger_s, "vss")
-    place_row(sinks, [edge, sink_p, edge, edge, mirrored(sink_n), edge])
-    y = channel(sinks)
+# Floorplan, bottom to top. Left halves are given; their right halves are the
+# mirror images, drawn from the partner devices.
 
-    followers = new_row(y + 0.9)
-    edge = dummy("nmosHV", l_follow, finger_f, "vss")
-    switch = "ota_cmfb_switch.xn"
-    place_row(followers, [
-        device("level_shifter.xsa", "p1h", ["vamp", "ampp"]),
-        device("level_shifter.xsgn", "p1h", ["vgb", "gatep"]),
-        device("level_shifter.xkeep", "vddoff", ["gatep", "vgb"]),
-        device(switch, "p2h", ["ampp", "crp_a"]),
-        device(switch, "p1h", ["cmref", "crp_a"]),
-        device(switch, "p1h", ["cmref", "crp_b"]),
-        device(switch, "p2h", ["cms", "crp_b"]),
-        edge, follow_p, edge, edge, mirrored(follow_n), edge,
-        device(switch, "p2h", ["crn_b", "cms"]),
-        device(switch, "p1h", ["crn_b", "cmref"]),
-        device(switch, "p1h", ["crn_a", "cmref"]),
-        device(switch, "p2h", ["crn_a", "ampn"]),
-        device("level_shifter.xkeep", "vddoff", ["vgb", "gaten"]),
-        device("level_shifter.xsgn", "p1h", ["gaten", "vgb"]),
-        device("level_shifter.xsa", "p1h", ["ampn", "vamp"]),
-    ])
-    x1 = min(sinks.left, followers.left) - 1.2 - 0.78
-    x2 = max(sinks.right, followers.right) + 1.2 + 0.78
-    y2 = followers.top + 0.6 + 0.78
-    ring("ptap1", "vss", x1, ring_bottom, x2, y2, followers.channel)
-    followers.extend(x1, x2, y2)
-    hv_region(x1 - 0.6, ring_bottom - 0.6, x2 + 0.6, y2 + 0.6)
-    y = channel(followers)
+def symmetric(left, centre=()):
+    return list(left) + list(centre) + [item.mirrored() for item in reversed(left)]
 
-    # level-shift and CMFB caps just above their switches
-    caps = new_row(y + 0.6)
-    cap_row(caps, [("level_shifter.xcls", "gatep", "ampp"), ("ota.xcs", "ampp", "cms"), ("ota.xcr", "crp_a", "crp_b")],
-            [("level_shifter.xcls", "gaten", "ampn"), ("ota.xcs", "ampn", "cms"), ("ota.xcr", "crn_a", "crn_b")],
-            clear=SPINE_HALF)
-    y = channel(caps)
 
-    # Miller caps and zero resistors, with the level-shifter pmos switches in
-    # their own vddh well between them
-    miller = new_row(y + 2.2)
-    w, l = CAP["ota.xcc"]
-    rw, rl = RES["ota.xrz"]
-    place_row(miller, [device("level_shifter.xsgp", "p1hb", ["vgb", "gatep"]),
-                       mirrored(device("level_shifter.xsgp", "p1hb", ["gaten", "vgb"]))], gap=6.0)
-    x1, y1, x2, _ = rail(miller, "ntap1", "vddh")
-    hv_region(x1 - 0.9, y1 - 0.9, x2 + 0.9, miller.top + 0.9)
-    nwell(x1 - 0.7, y1 - 0.7, x2 + 0.7, miller.top + 0.7)
-    lift = max(0.0, miller.top - miller.y - l)
-    cap(miller, w, l, -SPINE_HALF - w, "ccp", "out1n", lift=lift)
-    cap(miller, w, l, SPINE_HALF, "ccn", "out1p", mirror=True, lift=lift)
-    resistor(miller, rw, rl, -SPINE_HALF - w - 3.0 - rw, "ampp", "ccp", lift=lift + l - rl)
-    resistor(miller, rw, rl, SPINE_HALF + w + 3.0 + 0.75, "ccn", "ampn", lift=lift + l - rl)
-    y = channel(miller) + 0.6
+def names(prefix):
+    return [name for name in DEVICES if name.startswith(prefix)]
 
-    # second stage pmos loads, pmos cascodes and top sources, hold logic
-    prow = new_row(y + 2.2)
-    place_row(prow, [
-        device("ota.xm13", "ibias", alternate(sized("ota.xm13")[3], "vdd", "ampp")),
-        device("ota.xm9", "dtop", alternate(sized("ota.xm9")[3], "vdd", "top_n")),
-        device("ota.xm7", "vbpc", alternate(sized("ota.xm7")[3], "top_n", "out1n")),
-        device("ota_nand.xmp", "p2", ["vdd", "hold"]),
-        device("ota_nand.xmp", "ready", ["hold", "vdd"]),
-        device("ota_top_short.xp", "release", ["top_n", "top_p"]),
-        device("ota_inv.xmp", "hold", ["vdd", "release"]),
-        mirrored(device("ota.xm7", "vbpc", alternate(sized("ota.xm7")[3], "top_p", "out1p"))),
-        mirrored(device("ota.xm9", "dtop", alternate(sized("ota.xm9")[3], "vdd", "top_p"))),
-        mirrored(device("ota.xm13", "ibias", alternate(sized("ota.xm13")[3], "vdd", "ampn"))),
-    ])
-    x1, y1, x2, _ = rail(prow, "ntap1", "vdd")
-    nwell(x1 - 0.5, y1 - 0.5, x2 + 0.5, prow.top + 0.5)
-    y = channel(prow) + 0.6
 
-    # second-stage nmos, nmos cascodes, hold logic and the Miller short
-    nrow = new_row(y + 2.2)
-    place_row(nrow, [
-        device("ota.xm11", "out1n", alternate(sized("ota.xm11")[3], "vss", "ampp")),
-        device("ota.xm5", "vbnc", alternate(sized("ota.xm5")[3], "fold_n", "out1n")),
-        device("ota_nand.xmn", "ready", ["vss", "mid"]),
-        device("ota_nand.xmn", "p2", ["mid", "hold"]),
-        device("ota_fold_short.xn", "hold", ["fold_n", "fold_p"]),
-        device("ota_miller_short.xn", "p1h", ["out1n", "out1p"]),
-        device("ota_inv.xmn", "hold", ["release", "vss"]),
-        mirrored(device("ota.xm5", "vbnc", alternate(sized("ota.xm5")[3], "fold_p", "out1p"))),
-        mirrored(device("ota.xm11", "out1p", alternate(sized("ota.xm11")[3], "vss", "ampn"))),
-    ])
-    rail(nrow, "ptap1", "vss")
-    y = channel(nrow)
+def chunks(items, count):
+    size = len(items) // count
+    if size * count != len(items):
+        raise SystemExit(f"{len(items)} devices do not split into {count} equal rows")
+    return [items[k * size:(k + 1) * size] for k in range(count)]
 
-    # folding sinks, xm3 and xm4 interdigitated over two rows
-    kind, w, l, ng = sized("ota.xm3")
-    if ng % 4:
-        raise SystemExit("xm3 and xm4 are split ABBA over two rows, so their finger count must be a multiple of 4")
-    finger = w / ng
-    for pattern in ("ABBA", "BAAB"):
-        strips = []
-        for k in range(ng // 2):
-            strips += ["vss", "fold_n" if pattern[k % 4] == "A" else "fold_p"]
-        strips.append("vss")
-        fold = new_row(y + 2.2)
-        place_row(fold, [dummy(kind, l, finger, "vss"), (kind, w, l, ng, "nbias", strips), dummy(kind, l, finger, "vss")])
-        rail(fold, "ptap1", "vss")
-        y = channel(fold)
 
-    # input pair: four units a side in two rows, common centroid, in the tail well
-    kind, w, l, ng = sized("ota.xm1")
-    if ng % 4:
-        raise SystemExit("xm1 and xm2 are drawn as four units each, so their finger count must be a multiple of 4")
-    unit = ng // 4
-    a = (kind, w / 4, l, unit, "sumn", alternate(unit, "tail", "fold_n"))
-    b = (kind, w / 4, l, unit, "sump", alternate(unit, "tail", "fold_p"))
-    edge = dummy(kind, l, w / ng, "tail")
-    ring_bottom = y + 0.6
-    pair_rows = []
-    for order in ((a, b, b, a), (b, a, a, b)):
-        pair = new_row((ring_bottom + 2.2) if not pair_rows else y + 0.9)
-        place_row(pair, [edge, *order, edge])
-        pair_rows.append(pair)
-        if len(pair_rows) == 1:
-            y = channel(pair)
-    x1 = min(r.left for r in pair_rows) - 1.2 - 1.0
-    x2 = max(r.right for r in pair_rows) + 1.2 + 1.0
-    y2 = pair_rows[-1].top + 0.6 + 1.0
-    ring("ntap1", "tail", x1, ring_bottom, x2, y2, pair_rows[-1].channel)
-    nwell(x1 - 0.5, ring_bottom - 0.5, x2 + 0.5, y2 + 0.5)
-    pair_rows[-1].extend(x1, x2, y2 + 0.5)
-    y = channel(pair_rows[-1]) + 1.2
+SINK_ROWS = 2
 
-    # tail and pmos bias
-    pbias = new_row(y + 2.2)
-    place_row(pbias, [
-        device("ota.xmd", "dtop", alternate(sized("ota.xmd")[3], "vdd", "dtop")),
-        device("ota.xmref", "ibias", ["vdd", "ibias"]),
-        device("ota.xmpn", "ibias", ["vdd", "nbias"]),
-        device("ota.xmtail", "ibias", alternate(sized("ota.xmtail")[3], "vdd", "tail")),
-        device("ota.xmpncd", "ibias", ["vbnc", "vdd"]),
-        device("ota.xmpcd", "vbpc", ["vbpc", "vdd"]),
-        mirrored(device("ota.xmd", "dref", alternate(sized("ota.xmd")[3], "vdd", "dref"))),
-    ])
-    x1, y1, x2, _ = rail(pbias, "ntap1", "vdd")
-    nwell(x1 - 0.5, y1 - 0.5, x2 + 0.5, pbias.top + 0.5)
-    y = channel(pbias) + 0.6
 
-    # nmos bias and the common-mode error pair
-    bias = new_row(y + 2.2)
-    place_row(bias, [
-        device("ota.xme1", "cmg", ["es1", "dtop"]),
-        device("ota.xmnref", "nbias", ["vss", "nbias"]),
-        device("ota.xmncd", "vbnc", ["vss", "vbnc"]),
-        device("ota.xmet", "nbias", alternate(sized("ota.xmet")[3], "vss", "etail")),
-        device("ota.xmnpcd", "nbias", ["vbpc", "vss"]),
-        mirrored(device("ota.xme1", "cmref", ["es2", "dref"])),
-    ])
-    rail(bias, "ptap1", "vss")
-    y = channel(bias)
+def floorplan():
+    up, down = "up", "down"
+    rows = []
 
-    # resistors: degeneration outside, the level dividers in the middle
-    res = new_row(y + 1.2)
-    parts = [("ota.xre", "es1", "etail"), ("ota.xr1", "vdd", "cmref"), ("ota.xr2", "cmref", "vcm_in"),
-             ("ota.xr3", "vcm_in", "vss"), ("ota.xr4", "vdd", "vamp"), ("ota.xr5", "vamp", "vss"),
-             ("ota.xre", "etail", "es2")]
-    widths = []
-    for name, first, second in parts:
-        rw, rl = RES[name]
-        count = max(1, math.ceil(rl / SEGMENT - 1e-9))
-        widths.append(0.75 + count * (rw + 0.36) - 0.36 + (0.75 if count % 2 == 0 else 0))
-    x = -(sum(widths) + 2.0 * (len(parts) - 1)) / 2
-    for (name, first, second), size in zip(parts, widths):
-        rw, rl = RES[name]
-        resistor(res, rw, rl, x + 0.75, first, second)
-        x += size + 2.0
-    y = channel(res)
+    # follower sinks, one inner finger pair to two replica pairs, in two rows
+    # sharing one channel
+    inner, replica = names("xfpp.xmsink1_"), names("xfpp.xmsink2_")
+    sink = device(inner[0])
+    for index, (a, b) in enumerate(zip(chunks(inner, SINK_ROWS), chunks(replica, SINK_ROWS))):
+        way = up if index % 2 == 0 else down
+        pattern = ratio_pattern(len(a) // 2, len(b) // 2)
+        sinks = interleave({"A": a, "B": b}, pattern, "s", {"strips": way})
+        edge = dummy(sink.kind, sink.l, sink.finger, "vss")
+        rows.append(Row(symmetric([edge, sinks, edge]), flip=index % 2 == 1, name="sinks"))
 
-    # decoupling of the quiet levels
-    decap = new_row(y + 0.6)
-    cap_row(decap, [("ota.xcvcm", "vcm_in", "vss"), ("ota.xccm", "cmref", "vss"), ("ota_nand.xcmid", "mid", "vss")],
-            [("core.xcvgb", "vgb", "vss"), ("ota.xcvamp", "vamp", "vss")], clear=SPINE_HALF)
-    y = channel(decap)
+    # followers, with the level-shifter switches on the gate side of the pair
+    inner, replica = names("xfpp.xminner"), names("xfpp.xmrep")
+    follower = device(inner[0])
+    followers = interleave({"A": inner, "B": replica}, ratio_pattern(len(inner) // 2, len(replica) // 2), "d",
+                           {"strips": up}, gate_side="right")
+    edge = dummy(follower.kind, follower.l, follower.finger, "vss")
+    rows.append(Row(symmetric([edge, followers, edge, mos("xlsp.xsgn", {"strips": up}),
+                               mos("xlsp.xkeep", {"strips": up})],
+                              [mos("xlsp.xsgp", {"strips": up}), mos("xlsn.xsgp", {"strips": up}, first="d")]),
+                    name="followers"))
 
-    # p1 reaches no device in the core; it is brought out as a labelled pad
-    rect("m3", -1.0, y + 0.2, 1.0, y + 0.5)
-    label("p1", "m3", 0, y + 0.35, 2.0, 0.3)
+    # level-shift caps side by side, gate plates down to the followers
+    rows.append(Row(symmetric([Cap("xota.xcsp", ("top", "up", 0.8), ("bottom", "up", 0.2)),
+                               Cap("xlsp.xcls", ("top", "down", 0.97), ("bottom", "up", 0.5))]),
+                    gap=1.5, align="top", name="level caps"))
 
-    lonely = {}
-    for channel_pins in pins:
-        for net, x, y in channel_pins:
-            lonely.setdefault(net, []).append((round(x, 2), round(y, 2)))
-    for net, places in lonely.items():
-        if len(places) == 1 and net not in PORTS and not trunk:
-            print(f"warning: {net} has one pin, at {places[0]}")
+    # second-stage loads with the hv switches
+    rows.append(Row(symmetric([mos("xlsp.xsa", {"strips": down, "g": up}),
+                               mos("xm13", {"strips": down, "g": up}, gate_side="right")],
+                              [mos("xs1.xn", {"strips": down, "g": up}),
+                               mos("xmso.xn", {"strips": up}, first="d"),
+                               mos("xmnl", {"strips": up})]),
+                    flip=True, name="second stage nmos"))
+
+    # second-stage drivers and the zero resistors
+    rows.append(Row(symmetric([mos("xm11", {"strips": down, "g": up}, gate_side="right"),
+                               Res("xrz1", {"a": up, "b": down})],
+                              [mos("xmpl", {"strips": down, "g": up})]),
+                    name="second stage pmos"))
+
+    # Miller caps in the middle, the level dividers beside them
+    divider = 19.0
+    left = [Res("xr1", longest=divider), Res("xr2", longest=divider), Res("xr3", longest=divider),
+            Cap("xccm", ("top", "up", 0.5), ("bottom", "up", 0.1))]
+    right = [Cap("xcmid", ("top", "up", 0.7), ("bottom", "up", 0.3)),
+             Res("xr4", longest=divider), Res("xr5", longest=divider)]
+    miller = Cap("xcc1", ("top", "down", 0.9), ("top", "up", 0.9), ("bottom", "down", 0.2))
+    row = Row(left + [miller, miller.mirrored()] + right, gap=1.5, align="top")
+    pad = (row.x[len(left)] + row.x[len(left) + 1] + miller.w) / 2
+    filler = [Space(abs(2 * pad))]
+    rows.append(Row((left + [miller, miller.mirrored()] + filler + right) if pad > 0 else
+                    (left + filler + [miller, miller.mirrored()] + right), gap=1.5, align="top", name="miller"))
+
+    # cascodes, boosters and their loads; the pmos cascodes sit under the
+    # input pair, so that no fold stub rises where the pair's drains drop
+    rows.append(Row(symmetric([Res("xrbln", {"a": up, "b": up}), mos("xmbn", {"strips": up}),
+                               mos("xm5", {"d": down, "s": up, "g": up}, gate_side="right"),
+                               mos("xm7", {"d": down, "s": up, "g": up})]),
+                    flip=True, name="cascodes"))
+
+    # folding sinks and the input pair, one common-centroid row; the fold
+    # short sits beside the pair, balanced by an empty slot
+    pair = interleave({"A": ["xm1"], "B": ["xm2"]}, common_centroid(device("xm1").ng // 2), "s",
+                      {"d": down, "s": up, "g": up})
+    short = mos("xmsh.xn", {"strips": down, "g": up}, first="d")
+    rows.append(Row([mos("xm3", {"d": down, "s": up, "g": up}), short, pair, Space(short.extent()[1] - short.extent()[0]),
+                     mos("xm3", {"d": down, "s": up, "g": up}).mirrored()], flip=True, name="fold"))
+
+    # top current sources
+    rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up}),
+                               mos("xm9t", {"strips": down, "g": up})],
+                              [mos("xmsp.xp", {"strips": down, "g": up}, first="d")]), name="top sources"))
+
+    # pmos bias and hold logic
+    rows.append(Row(symmetric([mos("xmd", {"strips": down, "g": up}), mos("xmsd", {"strips": down, "g": up})],
+                              [mos("xmref", {"strips": down, "g": up}), mos("xmtail", {"strips": down, "g": up}),
+                               mos("xmdf", {"strips": down, "g": up}), mos("xmpn", {"strips": down, "g": up}),
+                               mos("xnand.xmp1", {"strips": down, "g": up}),
+                               mos("xnand.xmp2", {"strips": down, "g": up}),
+                               mos("xinv.xmp", {"strips": down, "g": up}),
+                               mos("xmpcd", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
+
+    # nmos bias, common-mode error pairs
+    rows.append(Row(symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
+                              [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}),
+                               mos("xmst", {"strips": down}), mos("xmnpcd", {"strips": down}),
+                               mos("xmnf", {"strips": down}), mos("xnand.xmn1", {"strips": down}),
+                               mos("xnand.xmn2", {"strips": down}), mos("xinv.xmn", {"strips": down})]),
+                    name="nmos bias"))
+
+    # decoupling
+    rows.append(Row([Cap("xcvgb", ("top", "down", 0.5), ("bottom", "down", 0.1)),
+                     Cap("xcvcm", ("top", "down", 0.5), ("bottom", "down", 0.1)),
+                     Cap("xcs", ("top", "down", 0.5), ("bottom", "down", 0.1)),
+                     Cap("xcvamp", ("top", "down", 0.5), ("bottom", "down", 0.1))], gap=1.5, name="decoupling"))
+    return rows
 
 
 if __name__ == "__main__":
