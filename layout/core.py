@@ -61,10 +61,12 @@ SPACE4_QUIET = 1.00
 GAP = 1.00           # between devices in a row, outline to outline
 GAP_WELL = 3.40      # where the well, the oxide or the tap changes
 GAP_NTAP = 4.60      # between two nwell tap strips
+GAP_PASSIVE = 2.00   # from a tapped device to a resistor or cap
 GATE_VIA = 0.45      # gate via centre, out from the active edge
+TAP_HEIGHT = {"ntap1": 1.0, "ptap1": 0.78}
 RAIL = 0.90          # tap strip, out from the active edge
 RAIL_END = 1.00      # tap strip beyond the last device; its vias sit there
-CLEAR = 0.45         # row outline to the nearest track
+CLEAR = 0.30         # row outline to the nearest track
 STUB_ROOM = 0.55     # stubs closer than this, from both sides of a channel, order their tracks
 
 layout = top = layer = None
@@ -295,7 +297,7 @@ class Fingers:
 
     def heights(self):
         far = self.finger + (0.55 if len(self.gate_nets) > 1 else 0.0)
-        return -(RAIL + 1.0), far + (0.7 if self.hv else 0.35)
+        return -0.6, far + (0.75 if self.hv else 0.5 if self.well else 0.2)
 
     def gate_x(self):
         left, right = -GATE_VIA, self.width + GATE_VIA
@@ -329,11 +331,22 @@ class Fingers:
             raise SystemExit(f"{self.kind} {self.finger}/{self.l} x{self.ng}: unexpected PCell strips")
         fw = self.finger
 
-        # source and drain strips to the channel on either side
+        # source and drain strips to the channel on either side; those on the
+        # tap net drop straight onto the tap strip under the gates
         vias = max(1, min(4, int(fw / 0.8)))
+        tie = -RAIL - TAP_HEIGHT[self.tap[0]] / 2
         for cx, net, role in zip(centres, self.strips, self.roles):
             way = self.route(net, role) or self.routes["strips"]
-            near = way == frame.direction("near")
+            near = way == frame.direction("near") or net == self.tap[1]
+            if net == self.tap[1]:
+                ys = [0.25 + 0.45 * j for j in range(vias)]
+                for y in ys + [tie]:
+                    frame.square("via1", cx, y, VIA)
+                frame.rect("m1", cx - PAD / 2, min(ys) - PAD / 2, cx + PAD / 2, max(ys) + PAD / 2)
+                frame.rect("m2", cx - STUB / 2, tie - PAD / 2, cx + STUB / 2, max(ys) + PAD / 2)
+                frame.square("m1", cx, tie, PAD)
+                frame.square("m2", cx, tie, PAD)
+                continue
             ys = [0.25 + 0.45 * j if near else fw - 0.25 - 0.45 * j for j in range(vias)]
             for y in ys:
                 frame.square("via1", cx, y, VIA)
@@ -357,6 +370,10 @@ class Fingers:
             reach = [min(gx - PAD / 2, mine[0] - 0.13), max(gx + PAD / 2, mine[-1] + 0.13)]
             frame.rect("m1", reach[0], edge + sign * 0.23, reach[1], edge + sign * 0.49)
             frame.via1(gx, edge + sign * 0.36)
+            if gate == self.tap[1] and index == 0:
+                frame.rect("m2", gx - STUB / 2, tie, gx + STUB / 2, -0.36)
+                frame.via1(gx, tie)
+                continue
             way = self.route(gate, "g") or self.routes["strips"]
             pins.append((gate, frame.dx + gx, frame.y(edge + sign * 0.36), way))
 
@@ -468,16 +485,16 @@ class Cap:
         return -0.6, self.w + 0.6
 
     def heights(self):
-        ways = [way for _, way, _ in self.exits]
-        return (self.lift - (3.2 if "down" in ways else 0.6),
-                self.lift + self.l + (3.2 if "up" in ways else 0.6))
+        def margin(way):
+            return 3.2 if any(side == way for _, side, _ in self.exits) else 0.6
+        return self.lift - margin("down"), self.lift + self.l + margin("up")
 
     def mirrored(self):
         return Cap(PARTNER.get(self.dev.name, self.dev.name),
                    *[(plate, way, 1.0 - at) for plate, way, at in self.exits])
 
     def draw(self, frame, pins):
-        x0, y0 = frame.dx, frame.y(self.lift)
+        x0, y0 = frame.dx, frame.y(self.lift if frame.sign > 0 else self.lift + self.l)
         top.insert(pya.CellInstArray(pcell("cmim", {"w": um(self.w), "l": um(self.l)}).cell_index(),
                                      pya.Trans(nm(x0), nm(y0))))
         self.stacks = []
@@ -498,6 +515,59 @@ class Cap:
             stack(x, y)
             self.stacks.append(x)
             pins.append((getattr(self.dev, plate), x, y, way))
+
+
+class Column:
+    """Caps stacked one over the other, the first at the bottom, lined up on
+    their left edges (right edges when mirrored)."""
+
+    hv = False
+    well = None
+    tap = None
+    finger = 0.0
+
+    def __init__(self, caps, mirror=False):
+        self.caps, self.mirror = caps, mirror
+        self.width = max(cap.w for cap in caps)
+        self.lift = 0.0
+        self.owners = [owner for cap in caps for owner in cap.owners]
+        self.place()
+        self.tall = caps[-1].lift + caps[-1].l - caps[0].lift
+
+    @staticmethod
+    def margins(cap):
+        low, high = cap.heights()
+        return cap.lift - low, high - cap.lift - cap.l
+
+    def place(self):
+        y = self.lift
+        for index, cap in enumerate(self.caps):
+            if index:
+                y += self.margins(self.caps[index - 1])[1] + self.margins(cap)[0]
+                # a TopMetal1 tab between two caps keeps 1.64 um from the other plate
+                if ("top", "up") in [(p, w) for p, w, _ in self.caps[index - 1].exits] or \
+                        ("top", "down") in [(p, w) for p, w, _ in cap.exits]:
+                    y += 0.9
+            cap.lift = y
+            y += cap.l
+
+    def extent(self):
+        return -0.6, self.width + 0.6
+
+    def heights(self):
+        self.place()
+        return self.caps[0].heights()[0], self.caps[-1].heights()[1]
+
+    def mirrored(self):
+        return Column([cap.mirrored() for cap in self.caps], not self.mirror)
+
+    def draw(self, frame, pins):
+        self.place()
+        self.stacks = []
+        for cap in self.caps:
+            dx = self.width - cap.w if self.mirror else 0.0
+            cap.draw(Frame(frame.dx + dx, frame.base, frame.sign), pins)
+            self.stacks += cap.stacks
 
 
 class Space:
@@ -605,8 +675,12 @@ class Row:
         return (item.tap, item.hv, item.well)
 
     def spacing(self, a, b):
-        if self.group(a) == self.group(b):
+        if isinstance(a, Res) and isinstance(b, Res):
+            return 0.6
+        if self.group(a) == self.group(b) or isinstance(a, Space) or isinstance(b, Space):
             return self.gap
+        if not a.tap or not b.tap:
+            return GAP_PASSIVE
         if a.tap and b.tap and a.tap[0] == b.tap[0] == "ntap1":
             return GAP_NTAP       # the buried layer of two tap strips
         return GAP_WELL
@@ -627,8 +701,10 @@ class Row:
         self.left, self.right = min(lows) + shift, right + shift
         for _, left, right, _, _ in self.runs(lambda item: item.tap):
             self.left, self.right = min(self.left, left - RAIL_END - 0.7), max(self.right, right + RAIL_END + 0.7)
-        taps = any(item.tap for item in self.items)
-        self.low = min(item.heights()[0] for item in self.items) - (0.9 if taps else 0.0)
+        self.low = min(item.heights()[0] for item in self.items)
+        for (kind, _, hv), _, _, _, items in self.runs(lambda item: item.tap and (*item.tap, item.hv)):
+            margin = 0.7 if hv and kind == "ntap1" else 0.35 if hv or kind == "ntap1" else 0.1
+            self.low = min(self.low, -RAIL - TAP_HEIGHT[kind] - margin)
         self.high = max(item.heights()[1] for item in self.items)
         self.obstacles = []
 
@@ -658,13 +734,13 @@ class Row:
         self.obstacles = []
         for x, item in zip(self.x, self.items):
             item.draw(Frame(x, base, sign), pins)
-            if isinstance(item, Cap):
+            if isinstance(item, (Cap, Column)):
                 self.obstacles += item.stacks
         frame = Frame(0.0, base, sign)
 
         # tap strips on the gate side, tied at both ends
         for (kind, net, hv), left, right, _, _ in self.runs(lambda item: item.tap and (*item.tap, item.hv)):
-            height = 1.0 if kind == "ntap1" else 0.78
+            height = TAP_HEIGHT[kind]
             x1, x2 = left - RAIL_END, right + RAIL_END
             cell = pcell(kind, {"w": um(x2 - x1), "l": um(height)})
             flip = pya.Trans.M0 if sign < 0 else pya.Trans.R0
@@ -700,19 +776,25 @@ class Channel:
 
 
 def pack(channel, trunks, edges):
-    """Tracks of one channel: {net: lane}, and the lanes as (width, space below)."""
-    spans = {}
+    """Tracks of one channel: {net: [(x1, x2), ...]}, {net: lane} and the lanes.
+    A supply net reaches only from its outermost pins to the side trunks."""
+    xs = {}
     for net, x, _, _ in channel.pins:
-        x1, x2 = spans.get(net, (x, x))
-        spans[net] = (min(x1, x), max(x2, x))
-    for net, (x1, x2) in list(spans.items()):
+        xs.setdefault(net, []).append(x)
+    spans = {}
+    for net, places in xs.items():
+        if net in POWER:
+            left = [x for x in places if x < 0]
+            right = [x for x in places if x >= 0]
+            spans[net] = ([(edges[net][0] - TRUNK_POWER / 2, max(left) + 0.25)] if left else []) + \
+                         ([(min(right) - 0.25, edges[net][1] + TRUNK_POWER / 2)] if right else [])
+            continue
+        x1, x2 = min(places), max(places)
         grow = max(0.25, (1.0 - (x2 - x1)) / 2)
         x1, x2 = x1 - grow, x2 + grow
-        if net in POWER:
-            x1, x2 = edges[net][0] - TRUNK_POWER / 2, edges[net][1] + TRUNK_POWER / 2
-        elif net in trunks:
+        if net in trunks:
             x1, x2 = min(x1, trunks[net] - TRUNK / 2 - 0.1), max(x2, trunks[net] + TRUNK / 2 + 0.1)
-        spans[net] = (x1, x2)
+        spans[net] = [(x1, x2)]
 
     # a stub from below and one from above at the same place: the lower net first
     under = {net: set() for net in spans}
@@ -725,24 +807,17 @@ def pack(channel, trunks, edges):
 
     def apart(a, b):
         room = 1.2 if a in QUIET or b in QUIET else 0.6
-        return spans[a][1] + room <= spans[b][0] or spans[b][1] + room <= spans[a][0]
+        return all(a2 + room <= b1 or b2 + room <= a1 for a1, a2 in spans[a] for b1, b2 in spans[b])
 
     lane_of, lanes = {}, []
     waiting = set(spans)
     while waiting:
-        ready = sorted((net for net in waiting if under[net] <= set(lane_of)), key=lambda n: (spans[n][0], n))
+        ready = sorted((net for net in waiting if under[net] <= set(lane_of)), key=lambda n: (spans[n][0][0], n))
         if not ready:
             raise SystemExit(f"{channel.name}: stubs from both sides cross for nets {sorted(waiting)}")
         lane = []
         for net in ready:
-            if net in POWER:
-                if not lane:
-                    lane = [net]
-                    break
-                continue
-            if any(other in POWER for other in lane):
-                continue
-            if all(apart(net, other) for other in lane) and all(lane_of.get(n) != len(lanes) for n in under[net]):
+            if all(apart(net, other) for other in lane):
                 lane.append(net)
         for net in lane:
             lane_of[net] = len(lanes)
@@ -771,9 +846,14 @@ class Plan:
                     self.channels[index].pins.append((net, x, y, "above"))
 
     def edges(self):
-        """x of the power trunks, left and right, outermost first: vss, vdd, vddh."""
-        left = min(row.left for row in self.rows) - 1.0
-        right = max(row.right for row in self.rows) + 1.0
+        """x of the power trunks, left and right, outermost first: vss, vdd, vddh.
+        Caps and resistors may reach over them; a cap's via stacks may not."""
+        inner = [x for row in self.rows for x in row.obstacles]
+        for row in self.rows:
+            for _, left, right, _, _ in row.runs(lambda item: item.tap):
+                inner += [left - RAIL_END - 0.7, right + RAIL_END + 0.7]
+        left = min(inner) - 1.0
+        right = max(inner) + 1.0
         found = {}
         for k, net in enumerate(reversed(POWER)):
             offset = TRUNK_POWER / 2 + k * (TRUNK_POWER + SPACE4)
@@ -789,8 +869,9 @@ class Plan:
         wanted = {net: sorted(x for xs in where.values() for x in xs) for net, where in reach.items() if len(where) > 1}
         span = {net: (min(reach[net]), max(reach[net])) for net in wanted}
         order = sorted(wanted, key=lambda net: (net not in QUIET, span[net][1] - span[net][0], net))
-        lo = min(row.left for row in self.rows)
-        hi = max(row.right for row in self.rows)
+        edges = self.edges()
+        lo = edges["vddh"][0] + TRUNK_POWER / 2 + SPACE4 + TRUNK / 2
+        hi = edges["vddh"][1] - TRUNK_POWER / 2 - SPACE4 - TRUNK / 2
         placed = {}
         for net in order:
             xs = wanted[net]
@@ -827,14 +908,14 @@ def lane_heights(lanes):
     """Centre of each lane above the channel floor, and the channel height."""
     y, centres, previous = CLEAR, [], None
     for lane in lanes:
-        width = TRACK_POWER if lane[0] in POWER else TRACK
+        width = TRACK_POWER if any(net in POWER for net in lane) else TRACK
         quiet = any(net in QUIET for net in lane) or (previous and any(net in QUIET for net in previous))
         if previous is not None:
             y += SPACE3_QUIET if quiet else SPACE3
         centres.append(y + width / 2)
         y += width
         previous = lane
-    return centres, max(y + CLEAR, 1.0)
+    return centres, max(y + CLEAR, 0.6)
 
 
 def new_layout():
@@ -856,16 +937,18 @@ def wire(plan, bases, floors):
         centres, _ = lane_heights(lanes)
         width = {net: TRACK_POWER if net in POWER else TRACK for net in spans}
         ty = {net: floors[index] + centres[lane] for net, lane in lane_of.items()}
-        for net, (x1, x2) in spans.items():
-            rect("m3", x1, ty[net] - width[net] / 2, x2, ty[net] + width[net] / 2)
-            if net in POWER:
-                for tx in edges[net]:
-                    via_array(tx, ty[net], TRUNK_POWER, TRACK_POWER)
-                ends.setdefault(net, []).append(ty[net])
-            elif net in plan.trunks:
+        for net, pieces in spans.items():
+            for x1, x2 in pieces:
+                rect("m3", x1, ty[net] - width[net] / 2, x2, ty[net] + width[net] / 2)
+                if net in POWER:
+                    side = 0 if x1 < edges[net][0] else 1
+                    via_array(edges[net][side], ty[net], TRUNK_POWER, TRACK_POWER)
+                    ends.setdefault((net, side), []).append(ty[net])
+            if net in plan.trunks:
                 via_array(plan.trunks[net], ty[net], TRUNK, TRACK)
-                ends.setdefault(net, []).append(ty[net])
+                ends.setdefault((net, None), []).append(ty[net])
             if net in PORTS and net not in labelled and net not in plan.trunks and net not in POWER:
+                x1, x2 = pieces[0]
                 label(net, "m3", x1 + 0.3, ty[net], 0.4, TRACK)
                 labelled.add(net)
         landed = {}
@@ -881,15 +964,15 @@ def wire(plan, bases, floors):
             square("m2", x, ty[net], PAD)
             square("m3", x, ty[net], PAD)
 
-    for net, heights in ends.items():
-        wide = net in POWER
+    for (net, side), heights in sorted(ends.items(), key=lambda item: (item[0][0], str(item[0][1]))):
+        wide = side is not None
         reach = (TRACK_POWER if wide else TRACK) / 2 + 0.1
-        for tx in (edges[net] if wide else [plan.trunks[net]]):
-            tw = TRUNK_POWER if wide else TRUNK
-            rect("m4", tx - tw / 2, min(heights) - reach, tx + tw / 2, max(heights) + reach)
-            if net in PORTS and net not in labelled:
-                label(net, "m4", tx, max(heights), tw, 2 * reach)
-                labelled.add(net)
+        tx = edges[net][side] if wide else plan.trunks[net]
+        tw = TRUNK_POWER if wide else TRUNK
+        rect("m4", tx - tw / 2, min(heights) - reach, tx + tw / 2, max(heights) + reach)
+        if net in PORTS and net not in labelled:
+            label(net, "m4", tx, max(heights), tw, 2 * reach)
+            labelled.add(net)
     return labelled
 
 
@@ -1024,8 +1107,13 @@ def floorplan():
                     name="followers"))
 
     # level-shift caps side by side, gate plates down to the followers
-    rows.append(Row(symmetric([Cap("xota.xcsp", ("top", "up", 0.8), ("bottom", "up", 0.2)),
-                               Cap("xlsp.xcls", ("top", "down", 0.97), ("bottom", "up", 0.5))]),
+    # with the sense caps of the common-mode loop and two decoupling caps
+    # stacked in the corners
+    sense = Cap("xcsp", ("top", "up", 0.8), ("bottom", "up", 0.2))
+    level = Cap("xlsp.xcls", ("top", "down", 0.97), ("bottom", "up", 0.5))
+    rows.append(Row([Column([Cap("xccm", ("top", "up", 0.62), ("bottom", "up", 0.28)), sense]), level,
+                     level.mirrored(),
+                     Column([Cap("xcmid", ("top", "up", 0.3), ("bottom", "up", 0.8)), sense.mirrored()], mirror=True)],
                     gap=1.5, align="top", name="level caps"))
 
     # second-stage loads with the hv switches
@@ -1042,18 +1130,13 @@ def floorplan():
                               [mos("xmpl", {"strips": down, "g": up})]),
                     name="second stage pmos"))
 
-    # Miller caps in the middle, the level dividers beside them
-    divider = 19.0
-    left = [Res("xr1", longest=divider), Res("xr2", longest=divider), Res("xr3", longest=divider),
-            Cap("xccm", ("top", "up", 0.5), ("bottom", "up", 0.1))]
-    right = [Cap("xcmid", ("top", "up", 0.7), ("bottom", "up", 0.3)),
-             Res("xr4", longest=divider), Res("xr5", longest=divider)]
+    # Miller caps in the middle, decoupling and the level dividers beside them
+    divider = 24.5
     miller = Cap("xcc1", ("top", "down", 0.9), ("top", "up", 0.9), ("bottom", "down", 0.2))
-    row = Row(left + [miller, miller.mirrored()] + right, gap=1.5, align="top")
-    pad = (row.x[len(left)] + row.x[len(left) + 1] + miller.w) / 2
-    filler = [Space(abs(2 * pad))]
-    rows.append(Row((left + [miller, miller.mirrored()] + filler + right) if pad > 0 else
-                    (left + filler + [miller, miller.mirrored()] + right), gap=1.5, align="top", name="miller"))
+    rows.append(Row([Res("xr1", longest=divider), Res("xr2", longest=divider), Res("xr3", longest=divider),
+                     Cap("xcvcm", ("top", "up", 0.5), ("bottom", "up", 0.1)), miller, miller.mirrored(),
+                     Cap("xcvamp", ("top", "up", 0.5), ("bottom", "up", 0.9)),
+                     Res("xr4", longest=divider), Res("xr5", longest=divider)], gap=1.5, align="top", name="miller"))
 
     # cascodes, boosters and their loads; the pmos cascodes sit under the
     # input pair, so that no fold stub rises where the pair's drains drop
@@ -1071,12 +1154,12 @@ def floorplan():
                      mos("xm3", {"d": down, "s": up, "g": up}).mirrored()], flip=True, name="fold"))
 
     # top current sources
-    rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up}),
-                               mos("xm9t", {"strips": down, "g": up})],
+    rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up})],
                               [mos("xmsp.xp", {"strips": down, "g": up}, first="d")]), name="top sources"))
 
     # pmos bias and hold logic
-    rows.append(Row(symmetric([mos("xmd", {"strips": down, "g": up}), mos("xmsd", {"strips": down, "g": up})],
+    rows.append(Row(symmetric([mos("xm9t", {"strips": down, "g": up}), mos("xmd", {"strips": down, "g": up}),
+                               mos("xmsd", {"strips": down, "g": up})],
                               [mos("xmref", {"strips": down, "g": up}), mos("xmtail", {"strips": down, "g": up}),
                                mos("xmdf", {"strips": down, "g": up}), mos("xmpn", {"strips": down, "g": up}),
                                mos("xnand.xmp1", {"strips": down, "g": up}),
@@ -1085,18 +1168,14 @@ def floorplan():
                                mos("xmpcd", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
 
     # nmos bias, common-mode error pairs
-    rows.append(Row(symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
+    # and the last two decoupling caps at its ends, over the supply trunks
+    rows.append(Row([Cap("xcs", ("top", "down", 0.9), ("bottom", "down", 0.8))] +
+                    symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
                               [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}),
                                mos("xmst", {"strips": down}), mos("xmnpcd", {"strips": down}),
                                mos("xmnf", {"strips": down}), mos("xnand.xmn1", {"strips": down}),
-                               mos("xnand.xmn2", {"strips": down}), mos("xinv.xmn", {"strips": down})]),
-                    name="nmos bias"))
-
-    # decoupling
-    rows.append(Row([Cap("xcvgb", ("top", "down", 0.5), ("bottom", "down", 0.1)),
-                     Cap("xcvcm", ("top", "down", 0.5), ("bottom", "down", 0.1)),
-                     Cap("xcs", ("top", "down", 0.5), ("bottom", "down", 0.1)),
-                     Cap("xcvamp", ("top", "down", 0.5), ("bottom", "down", 0.1))], gap=1.5, name="decoupling"))
+                               mos("xnand.xmn2", {"strips": down}), mos("xinv.xmn", {"strips": down})]) +
+                    [Cap("xcvgb", ("top", "down", 0.1), ("bottom", "down", 0.2))], name="nmos bias"))
     return rows
 
 
