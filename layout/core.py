@@ -397,24 +397,22 @@ def split(name, parts, routes, gate_side="left"):
 def interleave(groups, pattern, shared, routes, gate_side="left"):
     """Devices of two groups in one PCell, two fingers at a time around a strip
     of their own, between strips of the shared terminal (role "s" or "d").
-    pattern names the group of each finger pair from the left."""
+    pattern names the group of each finger pair from the left; it, not the
+    decks, sets how many fingers each group gets (account() compares)."""
     queue = {letter: [device(name) for name in names] for letter, names in groups.items()}
-    left = {letter: [dev.ng for dev in devs] for letter, devs in queue.items()}
+    used = {letter: 0 for letter in queue}
     first = next(iter(queue.values()))[0]
     other = "d" if shared == "s" else "s"
     strips, gates, owners = [getattr(first, shared)], [], []
     for letter in pattern:
         picked = []
         for _ in range(2):
-            devs, counts = queue[letter], left[letter]
-            while devs and counts[0] == 0:
+            devs = queue[letter]
+            while len(devs) > 1 and used[letter] == devs[0].ng:
                 devs.pop(0)
-                counts.pop(0)
-            if not devs:
-                raise SystemExit(f"pattern {pattern} needs more fingers of group {letter}")
-            dev = devs[0]
-            counts[0] -= 1
-            picked.append(dev)
+                used[letter] = 0
+            used[letter] += 1
+            picked.append(devs[0])
         for dev in picked:
             if (dev.kind, dev.l, round(dev.finger, 4), getattr(dev, shared)) != \
                     (first.kind, first.l, round(first.finger, 4), getattr(first, shared)):
@@ -424,9 +422,6 @@ def interleave(groups, pattern, shared, routes, gate_side="left"):
         strips += [getattr(picked[0], other), getattr(first, shared)]
         gates += [picked[0].g, picked[1].g]
         owners += [picked[0].name, picked[1].name]
-    for letter, counts in left.items():
-        if sum(counts):
-            raise SystemExit(f"pattern {pattern} leaves {sum(counts)} fingers of group {letter} undrawn")
     roles = [shared if k % 2 == 0 else other for k in range(len(strips))]
     return Fingers(first.kind, first.l, first.finger, strips, roles, gates, owners, routes, gate_side, first.b)
 
@@ -986,7 +981,8 @@ def via_array(x, y, w, h):
 
 
 def account(rows):
-    """Every device of the decks drawn once, with all its fingers."""
+    """Every device of the decks drawn once, with all its fingers. A miss is
+    reported here by name and left for lvs to fail on."""
     fingers = {}
     for row in rows:
         for item in row.items:
@@ -1000,7 +996,8 @@ def account(rows):
             problems.append(f"{name}: {fingers.get(name, 0)} of {want}")
     problems += [f"{name}: not in the decks" for name in fingers if name not in DEVICES]
     if problems:
-        raise SystemExit("devices drawn wrongly:\n  " + "\n  ".join(problems))
+        print("warning: drawn fingers differ from the decks, lvs will fail:\n  " + "\n  ".join(problems),
+              file=sys.stderr)
 
 
 def main():
