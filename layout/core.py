@@ -493,6 +493,7 @@ class Cap:
         top.insert(pya.CellInstArray(pcell("cmim", {"w": um(self.w), "l": um(self.l)}).cell_index(),
                                      pya.Trans(nm(x0), nm(y0))))
         self.stacks = []
+        self.shields = [(x0 - 0.6, x0 + self.w + 0.6, {self.dev.top, self.dev.bottom})]
         for plate, way, at in self.exits:
             sign = 1 if way == "up" else -1
             edge = y0 + self.l if way == "up" else y0
@@ -558,11 +559,19 @@ class Column:
 
     def draw(self, frame, pins):
         self.place()
-        self.stacks = []
+        self.stacks, self.shields = [], []
+        rising = []
         for cap in self.caps:
             dx = self.width - cap.w if self.mirror else 0.0
-            cap.draw(Frame(frame.dx + dx, frame.base, frame.sign), pins)
+            mine = []
+            cap.draw(Frame(frame.dx + dx, frame.base, frame.sign), mine)
+            # a stub up from a lower cap runs past the stacks of the caps above
+            if any(abs(x - stack) < 0.6 for x in rising for stack in cap.stacks):
+                raise SystemExit(f"{cap.dev.name}: a plate stub from below runs into its via stacks")
+            rising += [x for _, x, _, way in mine if way == "up"]
+            pins += mine
             self.stacks += cap.stacks
+            self.shields += cap.shields
 
 
 class Space:
@@ -658,8 +667,9 @@ class Row:
     taps below, a flipped one above. Caps in a row line up by their top edges
     if align is "top"."""
 
-    def __init__(self, items, flip=False, gap=GAP, align="bottom", name=""):
+    def __init__(self, items, flip=False, gap=GAP, align="bottom", name="", centre=None):
         self.items, self.flip, self.gap, self.align, self.name = items, flip, gap, align, name
+        self.centre = centre or (0, len(items) - 1)
         if align == "top":
             tallest = max(item.tall for item in items)
             for item in items:
@@ -691,7 +701,8 @@ class Row:
                 self.x.append(-left)
             right = self.x[-1] + width
         lows = [x + item.extent()[0] for x, item in zip(self.x, self.items)]
-        shift = -(min(lows) + right) / 2
+        first, last = self.centre
+        shift = -(lows[first] + self.x[last] + self.items[last].extent()[1]) / 2
         self.x = [round(x + shift, 2) for x in self.x]
         self.left, self.right = min(lows) + shift, right + shift
         for _, left, right, _, _ in self.runs(lambda item: item.tap):
@@ -701,7 +712,7 @@ class Row:
             margin = 0.7 if hv and kind == "ntap1" else 0.35 if hv or kind == "ntap1" else 0.1
             self.low = min(self.low, -RAIL - TAP_HEIGHT[kind] - margin)
         self.high = max(item.heights()[1] for item in self.items)
-        self.obstacles = []
+        self.obstacles, self.shields = [], []
 
     def bottom(self, base):
         return base - self.high if self.flip else base + self.low
@@ -726,11 +737,12 @@ class Row:
     def draw(self, base):
         sign = -1 if self.flip else 1
         pins = []
-        self.obstacles = []
+        self.obstacles, self.shields = [], []
         for x, item in zip(self.x, self.items):
             item.draw(Frame(x, base, sign), pins)
             if isinstance(item, (Cap, Column)):
                 self.obstacles += item.stacks
+                self.shields += [shield for shield in item.shields if shield[2] & QUIET]
         frame = Frame(0.0, base, sign)
 
         # tap strips on the gate side, tied at both ends
@@ -847,8 +859,8 @@ class Plan:
         for row in self.rows:
             for _, left, right, _, _ in row.runs(lambda item: item.tap):
                 inner += [left - RAIL_END - 0.7, right + RAIL_END + 0.7]
-        left = min(inner) - 1.0
-        right = max(inner) + 1.0
+        right = max(-min(inner), max(inner)) + 1.0
+        left = -right
         found = {}
         for k, net in enumerate(reversed(POWER)):
             offset = TRUNK_POWER / 2 + k * (TRUNK_POWER + SPACE4)
@@ -873,9 +885,13 @@ class Plan:
             want = xs[len(xs) // 2]
             first, last = span[net]
             blocked = [x for row in self.rows[first:last] for x in row.obstacles]
+            # under a cap with a sensitive plate only that plate's own trunk may pass
+            shields = [(x1, x2) for row in self.rows[first:last] for x1, x2, nets in row.shields if net not in nets]
             for step in range(0, 4000):
                 x = want + (step + 1) // 2 * 0.05 * (1 if step % 2 else -1)
                 if not lo <= x <= hi:
+                    continue
+                if any(x1 - TRUNK / 2 - 1.0 < x < x2 + TRUNK / 2 + 1.0 for x1, x2 in shields):
                     continue
                 if any(abs(x - bx) < TRUNK / 2 + STACK_PAD / 2 + SPACE4 for bx in blocked):
                     continue
@@ -1106,20 +1122,21 @@ def floorplan():
     # level-shift caps side by side, gate plates down to the followers
     # with the sense caps of the common-mode loop and two decoupling caps
     # stacked in the corners
-    sense = Cap("xcsp", ("top", "up", 0.8), ("bottom", "up", 0.2))
+    sense = Cap("xcsp", ("top", "up", 0.35), ("bottom", "up", 0.8))
     level = Cap("xlsp.xcls", ("top", "down", 0.97), ("bottom", "up", 0.5))
     rows.append(Row([Column([Cap("xccm", ("top", "up", 0.62), ("bottom", "up", 0.28)), sense]), level,
                      level.mirrored(),
-                     Column([Cap("xcmid", ("top", "up", 0.3), ("bottom", "up", 0.8)), sense.mirrored()], mirror=True)],
-                    gap=1.5, align="top", name="level caps"))
+                     Column([Cap("xcmid", ("top", "up", 0.75), ("bottom", "up", 0.25)), sense.mirrored()], mirror=True)],
+                    gap=1.5, align="top", name="level caps", centre=(1, 2)))
 
-    # second-stage loads with the hv switches
-    rows.append(Row(symmetric([mos("xlsp.xsa", {"strips": down, "g": up}),
-                               mos("xm13", {"strips": down, "g": up}, gate_side="right")],
-                              [mos("xs1.xn", {"strips": down, "g": up}),
-                               mos("xmso.xn", {"strips": up}, first="d"),
-                               mos("xmnl", {"strips": up})]),
-                    flip=True, name="second stage nmos"))
+    # second-stage loads, half in each of two rows that face one channel for
+    # their gates; each row has room for the loads at twice their width
+    first, second = split("xm13", 2, {"strips": down, "g": up}, gate_side="right")
+    second.routes = {"strips": up, "g": down}
+    rows.append(Row(symmetric([mos("xlsp.xsa", {"strips": down, "g": up}), first],
+                              [mos("xs1.xn", {"strips": down, "g": up})]), flip=True, name="loads"))
+    rows.append(Row(symmetric([second], [mos("xmso.xn", {"strips": up}, first="d"), mos("xmnl", {"strips": up})]),
+                    name="loads"))
 
     # second-stage drivers and the zero resistors
     rows.append(Row(symmetric([mos("xm11", {"strips": down, "g": up}, gate_side="right"),
@@ -1133,7 +1150,8 @@ def floorplan():
     rows.append(Row([Res("xr1", longest=divider), Res("xr2", longest=divider), Res("xr3", longest=divider),
                      Cap("xcvcm", ("top", "up", 0.5), ("bottom", "up", 0.1)), miller, miller.mirrored(),
                      Cap("xcvamp", ("top", "up", 0.5), ("bottom", "up", 0.9)),
-                     Res("xr4", longest=divider), Res("xr5", longest=divider)], gap=1.5, align="top", name="miller"))
+                     Res("xr4", longest=divider), Res("xr5", longest=divider)], gap=1.5, align="top", name="miller",
+                    centre=(4, 5)))
 
     # cascodes, boosters and their loads; the pmos cascodes sit under the
     # input pair, so that no fold stub rises where the pair's drains drop
@@ -1166,13 +1184,14 @@ def floorplan():
 
     # nmos bias, common-mode error pairs
     # and the last two decoupling caps at its ends, over the supply trunks
-    rows.append(Row([Cap("xcs", ("top", "down", 0.9), ("bottom", "down", 0.8))] +
-                    symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
-                              [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}),
-                               mos("xmst", {"strips": down}), mos("xmnpcd", {"strips": down}),
-                               mos("xmnf", {"strips": down}), mos("xnand.xmn1", {"strips": down}),
-                               mos("xnand.xmn2", {"strips": down}), mos("xinv.xmn", {"strips": down})]) +
-                    [Cap("xcvgb", ("top", "down", 0.1), ("bottom", "down", 0.2))], name="nmos bias"))
+    bias = symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
+                     [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}), mos("xmst", {"strips": down}),
+                      mos("xmnpcd", {"strips": down}), mos("xmnf", {"strips": down}),
+                      mos("xnand.xmn1", {"strips": down}), mos("xnand.xmn2", {"strips": down}),
+                      mos("xinv.xmn", {"strips": down})])
+    rows.append(Row([Cap("xcs", ("top", "down", 0.9), ("bottom", "down", 0.8))] + bias +
+                    [Cap("xcvgb", ("top", "down", 0.1), ("bottom", "down", 0.2))], name="nmos bias",
+                    centre=(1, len(bias))))
     return rows
 
 
