@@ -333,7 +333,7 @@ class Fingers:
 
         # source and drain strips to the channel on either side; those on the
         # tap net drop straight onto the tap strip under the gates
-        vias = max(1, min(4, int(fw / 0.8)))
+        vias = max(1, min(2, int(fw / 0.8)))
         tie = -RAIL - TAP_HEIGHT[self.tap[0]] / 2
         for cx, net, role in zip(centres, self.strips, self.roles):
             way = self.route(net, role) or self.routes["strips"]
@@ -667,9 +667,10 @@ class Row:
     taps below, a flipped one above. Caps in a row line up by their top edges
     if align is "top"."""
 
-    def __init__(self, items, flip=False, gap=GAP, align="bottom", name="", centre=None):
+    def __init__(self, items, flip=False, gap=GAP, align="bottom", name="", centre=None, towers=()):
         self.items, self.flip, self.gap, self.align, self.name = items, flip, gap, align, name
         self.centre = centre or (0, len(items) - 1)
+        self.towers = towers          # items that rise past the rows above, which keep clear of them
         if align == "top":
             tallest = max(item.tall for item in items)
             for item in items:
@@ -711,7 +712,9 @@ class Row:
         for (kind, _, hv), _, _, _, items in self.runs(lambda item: item.tap and (*item.tap, item.hv)):
             margin = 0.7 if hv and kind == "ntap1" else 0.35 if hv or kind == "ntap1" else 0.1
             self.low = min(self.low, -RAIL - TAP_HEIGHT[kind] - margin)
-        self.high = max(item.heights()[1] for item in self.items)
+        self.high = max(item.heights()[1] for k, item in enumerate(self.items) if k not in self.towers)
+        self.rising = [(x + self.items[k].extent()[0], x + self.items[k].extent()[1], self.items[k].heights()[1])
+                       for k, x in enumerate(self.x) if k in self.towers]
         self.obstacles, self.shields = [], []
 
     def bottom(self, base):
@@ -1030,7 +1033,7 @@ def main():
     plan.packs = [pack(channel, plan.trunks, edges) for channel in plan.channels]
 
     # heights: each channel, then the row above it
-    floors, bases, y = [], [], 0.0
+    floors, bases, y, towers = [], [], 0.0, []
     for index, row in enumerate(rows):
         y = round(y, 2)
         floors.append(y)
@@ -1038,8 +1041,13 @@ def main():
         base = y + (row.high if row.flip else -row.low)
         base = round(base, 2)
         bases.append(base)
+        for x1, x2, top_y in towers:
+            if top_y > row.bottom(base) and x1 < row.right and row.left < x2:
+                raise SystemExit(f"{row.name}: runs into a cap that rises from a row below")
+        towers += [(x1, x2, base + high) for x1, x2, high in row.rising]
         y = row.top_edge(base)
     floors.append(round(y, 2))
+    height = max([floors[-1] + lane_heights(plan.packs[-1][2])[1]] + [top_y for _, _, top_y in towers])
 
     # second pass: the drawing
     new_layout()
@@ -1050,7 +1058,6 @@ def main():
 
     # ports that reach no device in the core are brought out as labelled pads
     spare = [net for net in PORTS if net not in labelled]
-    height = floors[-1] + lane_heights(plan.packs[-1][2])[1]
     for k, net in enumerate(spare):
         x = (k - (len(spare) - 1) / 2) * 3.0
         rect("m3", x - 0.5, height + 0.3, x + 0.5, height + 0.6)
@@ -1135,8 +1142,8 @@ def floorplan():
     second.routes = {"strips": up, "g": down}
     rows.append(Row(symmetric([mos("xlsp.xsa", {"strips": down, "g": up}), first],
                               [mos("xs1.xn", {"strips": down, "g": up})]), flip=True, name="loads"))
-    rows.append(Row(symmetric([second], [mos("xmso.xn", {"strips": up}, first="d"), mos("xmnl", {"strips": up})]),
-                    name="loads"))
+    loads = symmetric([second], [mos("xmso.xn", {"strips": up}, first="d"), mos("xmnl", {"strips": up})])
+    rows.append(Row([mos("xmpcd", {"strips": up})] + loads, name="loads", centre=(1, len(loads))))
 
     # second-stage drivers and the zero resistors
     rows.append(Row(symmetric([mos("xm11", {"strips": down, "g": up}, gate_side="right"),
@@ -1169,21 +1176,12 @@ def floorplan():
                      mos("xm3", {"d": down, "s": up, "g": up}).mirrored()], flip=True, name="fold"))
 
     # top current sources
-    rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up})],
+    rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up}),
+                               mos("xm9t", {"strips": down, "g": up})],
                               [mos("xmsp.xp", {"strips": down, "g": up}, first="d")]), name="top sources"))
 
-    # pmos bias and hold logic
-    rows.append(Row(symmetric([mos("xm9t", {"strips": down, "g": up}), mos("xmd", {"strips": down, "g": up}),
-                               mos("xmsd", {"strips": down, "g": up})],
-                              [mos("xmref", {"strips": down, "g": up}), mos("xmtail", {"strips": down, "g": up}),
-                               mos("xmdf", {"strips": down, "g": up}), mos("xmpn", {"strips": down, "g": up}),
-                               mos("xnand.xmp1", {"strips": down, "g": up}),
-                               mos("xnand.xmp2", {"strips": down, "g": up}),
-                               mos("xinv.xmp", {"strips": down, "g": up}),
-                               mos("xmpcd", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
-
-    # nmos bias, common-mode error pairs
-    # and the last two decoupling caps at its ends, over the supply trunks
+    # nmos bias and the common-mode error pairs, with the last two
+    # decoupling caps at its ends; they rise beside the pmos bias row
     bias = symmetric([mos("xme1", {"strips": down}), mos("xms1", {"strips": down})],
                      [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}), mos("xmst", {"strips": down}),
                       mos("xmnpcd", {"strips": down}), mos("xmnf", {"strips": down}),
@@ -1191,7 +1189,15 @@ def floorplan():
                       mos("xinv.xmn", {"strips": down})])
     rows.append(Row([Cap("xcs", ("top", "down", 0.9), ("bottom", "down", 0.8))] + bias +
                     [Cap("xcvgb", ("top", "down", 0.1), ("bottom", "down", 0.2))], name="nmos bias",
-                    centre=(1, len(bias))))
+                    centre=(1, len(bias)), towers=(0, len(bias) + 1)))
+
+    # pmos bias and hold logic
+    rows.append(Row(symmetric([mos("xmd", {"strips": down, "g": up}), mos("xmsd", {"strips": down, "g": up})],
+                              [mos("xmref", {"strips": down, "g": up}), mos("xmtail", {"strips": down, "g": up}),
+                               mos("xmdf", {"strips": down, "g": up}), mos("xmpn", {"strips": down, "g": up}),
+                               mos("xnand.xmp1", {"strips": down, "g": up}),
+                               mos("xnand.xmp2", {"strips": down, "g": up}),
+                               mos("xinv.xmp", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
     return rows
 
 
