@@ -113,7 +113,6 @@ def label(net, metal, x, y, width, height):
 class Device:
     def __init__(self, name, model, nodes, params):
         self.name = name
-        self.model = model
         self.kind = PCELLS[model]
         self.w = size(params.get("w", "0"))
         self.l = size(params.get("l", "0"))
@@ -127,9 +126,6 @@ class Device:
             self.top, self.bottom = nodes
         else:
             self.a, self.b, self.body = nodes
-
-    def nets(self):
-        return {role: getattr(self, role) for role in ("d", "g", "s", "b", "top", "bottom", "a") if hasattr(self, role)}
 
 
 def read_decks():
@@ -289,7 +285,7 @@ class Fingers:
             raise SystemExit("a finger row takes two gate nets at most")
         self.hv = kind.endswith("HV")
         self.well = bulk if kind.startswith("pmos") else None
-        self.tap = ("ntap1", bulk) if self.well else ("ptap1", "vss")
+        self.tap = ("ntap1", bulk) if self.well else ("ptap1", bulk)
 
     def extent(self):
         gx = self.gate_x()
@@ -327,7 +323,8 @@ class Fingers:
         frame.pcell(cell)
         centres = sorted({round((b.left + b.right) / 2, 4) for b in shapes_of(cell, "m1")})
         fingers = sorted({round((b.left + b.right) / 2, 4) for b in shapes_of(cell, "poly")})
-        if len(centres) != self.ng + 1 or len(fingers) != self.ng:
+        active = max(b.right for b in shapes_of(cell, "activ")) - min(b.left for b in shapes_of(cell, "activ"))
+        if len(centres) != self.ng + 1 or len(fingers) != self.ng or abs(active - self.width) > 0.01:
             raise SystemExit(f"{self.kind} {self.finger}/{self.l} x{self.ng}: unexpected PCell strips")
         fw = self.finger
 
@@ -337,7 +334,7 @@ class Fingers:
         tie = -RAIL - TAP_HEIGHT[self.tap[0]] / 2
         for cx, net, role in zip(centres, self.strips, self.roles):
             way = self.route(net, role) or self.routes["strips"]
-            near = way == frame.direction("near") or net == self.tap[1]
+            near = way == frame.direction("near")
             if net == self.tap[1]:
                 ys = [0.25 + 0.45 * j for j in range(vias)]
                 for y in ys + [tie]:
@@ -352,7 +349,7 @@ class Fingers:
                 frame.square("via1", cx, y, VIA)
             frame.rect("m1", cx - PAD / 2, min(ys) - PAD / 2, cx + PAD / 2, max(ys) + PAD / 2)
             frame.rect("m2", cx - STUB / 2, min(ys) - PAD / 2, cx + STUB / 2, max(ys) + PAD / 2)
-            pins.append((net, frame.dx + cx, frame.y(ys[0] if near else ys[0]), way))
+            pins.append((net, frame.dx + cx, frame.y(ys[0]), way))
 
         # gates: a bar on the gate side, or heads on both sides for two nets
         for index, (gate, gx) in enumerate(zip(self.gate_nets, self.gate_x())):
@@ -434,7 +431,8 @@ def dummy(kind, l, finger, net, ng=1):
 
 def common_centroid(pairs):
     """Finger pairs of two devices, A and B, with one centroid: ABBA BAAB
-    repeated, so that each end of the row carries a different device."""
+    repeated, so that each end of the row carries a different device (ABBA
+    closes a count that is not a multiple of four)."""
     if pairs % 2:
         raise SystemExit(f"a common-centroid row needs an even number of finger pairs a device, not {pairs}")
     return "ABBABAAB" * (pairs // 4) + "ABBA" * (pairs % 4 // 2)
@@ -668,7 +666,7 @@ class Row:
     if align is "top"."""
 
     def __init__(self, items, flip=False, gap=GAP, align="bottom", name="", centre=None, towers=()):
-        self.items, self.flip, self.gap, self.align, self.name = items, flip, gap, align, name
+        self.items, self.flip, self.gap, self.name = items, flip, gap, name
         self.centre = centre or (0, len(items) - 1)
         self.towers = towers          # items that rise past the rows above, which keep clear of them
         if align == "top":
@@ -769,25 +767,23 @@ class Row:
         return pins
 
 
-# Wiring. The pattern is fixed, not searched: every strip, gate, tap end and
-# plate is lifted on its own Metal2 stub straight up or down into the channel
-# between its row and the next. There each net has one Metal3 track, packed
-# left edge first, with a net whose stubs rise from below kept under a net
-# whose stubs drop from above at the same place. A net that meets more than
-# one channel gets one Metal4 trunk, as near the middle of its pins as the
-# trunks already placed allow; vss, vdd and vddh run on trunks at both sides.
+# Wiring. The pattern is fixed; nothing is routed by search. Every strip,
+# gate, tap end and plate is lifted on its own Metal2 stub straight up or down
+# into the channel between its row and the next, and source strips on a tap
+# net drop onto the tap strip instead. In a channel each net has one Metal3
+# track. The tracks are packed left edge first, a net whose stubs rise from
+# below kept under a net whose stubs drop from above at the same place. A net
+# that meets more than one channel gets one Metal4 trunk, at the free place
+# nearest the middle of its pins; vss, vdd and vddh run on trunks at both sides.
 
 class Channel:
     def __init__(self):
         self.pins = []           # (net, x, y, side): side "below" rises from the row under the channel
 
-    def nets(self):
-        return list(dict.fromkeys(net for net, _, _, _ in self.pins))
-
 
 def pack(channel, trunks, edges):
     """Tracks of one channel: {net: [(x1, x2), ...]}, {net: lane} and the lanes.
-    A supply net reaches only from its outermost pins to the side trunks."""
+    A supply net runs in from each side trunk only as far as its pins on that side."""
     xs = {}
     for net, x, _, _ in channel.pins:
         xs.setdefault(net, []).append(x)
@@ -913,9 +909,6 @@ class Plan:
             else:
                 raise SystemExit(f"no room for the trunk of {net}")
         self.trunks = placed
-        self.spans = span
-
-
 
 
 def lane_heights(lanes):
@@ -1097,7 +1090,7 @@ def chunks(items, count):
     return [items[k * size:(k + 1) * size] for k in range(count)]
 
 
-SINK_ROWS = 2
+SINK_ROWS = 2        # rows of follower sinks a side
 
 
 def floorplan():
@@ -1115,7 +1108,8 @@ def floorplan():
         edge = dummy(sink.kind, sink.l, sink.finger, "vss")
         rows.append(Row(symmetric([edge, sinks, edge]), flip=index % 2 == 1, name="sinks"))
 
-    # followers, with the level-shifter switches on the gate side of the pair
+    # followers, with the level-shifter switches between the halves, where
+    # the follower gates are tied
     inner, replica = names("xfpp.xminner"), names("xfpp.xmrep")
     follower = device(inner[0])
     followers = interleave({"A": inner, "B": replica}, ratio_pattern(len(inner) // 2, len(replica) // 2), "d",
@@ -1126,14 +1120,14 @@ def floorplan():
                               [mos("xlsp.xsgp", {"strips": up}), mos("xlsn.xsgp", {"strips": up}, first="d")]),
                     name="followers"))
 
-    # level-shift caps side by side, gate plates down to the followers
-    # with the sense caps of the common-mode loop and two decoupling caps
-    # stacked in the corners
+    # level-shift caps side by side, gate plates down to the followers; the
+    # common-mode sense caps and two decoupling caps are stacked at the ends
     sense = Cap("xcsp", ("top", "up", 0.35), ("bottom", "up", 0.8))
     level = Cap("xlsp.xcls", ("top", "down", 0.97), ("bottom", "up", 0.5))
     rows.append(Row([Column([Cap("xccm", ("top", "up", 0.62), ("bottom", "up", 0.28)), sense]), level,
                      level.mirrored(),
-                     Column([Cap("xcmid", ("top", "up", 0.75), ("bottom", "up", 0.25)), sense.mirrored()], mirror=True)],
+                     Column([Cap("xcmid", ("top", "up", 0.75), ("bottom", "up", 0.25)), sense.mirrored()],
+                            mirror=True)],
                     gap=1.5, align="top", name="level caps", centre=(1, 2)))
 
     # second-stage loads, half in each of two rows that face one channel for
@@ -1172,8 +1166,9 @@ def floorplan():
     pair = interleave({"A": ["xm1"], "B": ["xm2"]}, common_centroid(device("xm1").ng // 2), "s",
                       {"d": down, "s": up, "g": up})
     short = mos("xmsh.xn", {"strips": down, "g": up}, first="d")
-    rows.append(Row([mos("xm3", {"d": down, "s": up, "g": up}), short, pair, Space(short.extent()[1] - short.extent()[0]),
-                     mos("xm3", {"d": down, "s": up, "g": up}).mirrored()], flip=True, name="fold"))
+    folding = mos("xm3", {"d": down, "s": up, "g": up})
+    rows.append(Row([folding, short, pair, Space(short.extent()[1] - short.extent()[0]), folding.mirrored()],
+                    flip=True, name="fold"))
 
     # top current sources
     rows.append(Row(symmetric([mos("xm9", {"strips": down, "g": up}), mos("xm9c", {"strips": down, "g": up}),

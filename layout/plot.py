@@ -17,7 +17,7 @@ SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (
 def main():
     gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
     png = sys.argv[2] if len(sys.argv) > 2 else "doc/core_layout.png"
-    height = int(sys.argv[3]) if len(sys.argv) > 3 else 1600
+    height = int(sys.argv[3]) if len(sys.argv) > 3 else 1000
 
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
