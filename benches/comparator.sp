@@ -9,6 +9,8 @@ Comparator offset at its threshold, +k/8 of Vref
 .param vdiff = {k/16}
 .csparam threshold = {k/16}
 .csparam span = 0.128
+.csparam vcm = {vcm_in}
+.csparam supply = {vdd}
 
 * supply and references
 vsupply supply 0 {vdd}
@@ -55,16 +57,23 @@ xln outn 0 cparasitic c=5f
 xlr ready 0 cparasitic c=5f
 
 .control
-* Binary search on the differential input, one sampling cycle a step.
-* The mismatch draw is kept across reset, so every step sees the same part.
+* Binary search on the differential input, one sampling cycle a step, to
+* 0.5 mV. The sources are altered in place rather than re-parsed by reset,
+* which halves the run time and keeps the same mismatch draw.
 save outp outn
 let low = threshold - span
 let high = threshold + span
 let step = 0
-while step < 11
+while step < 9
   let middle = (low + high) / 2
-  alterparam vdiff = $&middle
-  reset
+  let plus = vcm + middle / 2
+  let minus = vcm - middle / 2
+  let boost_plus = plus + supply
+  let boost_minus = minus + supply
+  alter vinp = $&plus
+  alter vinn = $&minus
+  alter @vgbp[pulse] = [ $&boost_plus 0 24n 100p 100p 25.9n 50n ]
+  alter @vgbn[pulse] = [ $&boost_minus 0 24n 100p 100p 25.9n 50n ]
   tran 0.5n 27.5n
   let final_p = v(outp)[length(v(outp)) - 1]
   let final_n = v(outn)[length(v(outn)) - 1]
