@@ -171,7 +171,8 @@ end of the ramp (the specification allows 1 us).
 Matching
 --------
 
-Mismatch is judged at 3 sigma of 30 fixed-seed samples at the typical corner,
+Mismatch is judged at 3 sigma of 30 fixed-seed samples at typical and at
+fast_hot (the corner with the largest comparator offset),
 each on a short bench of its own (comparator, comparator_ready,
 follower_match, mdac_match, ota_offset). The kit draws MOS mismatch once per
 instance, including a length term of about 3 nm that does not shrink with
