@@ -71,9 +71,9 @@ ibp 0 fbcp dc 0 ac 0
 ibn 0 fbcn dc 0 ac 0
 
 * bench dc paths
-* Summing nodes: Cf (250 fF) to the feedback plate and the DAC (750 fF) to
-* the drive, so the dc gain from drive to feedback plate is exactly -3. The
-* drive sits at dcm, split by vdiff.
+* Summing nodes: Cf (two 218 fF half units) to the feedback plate and the
+* DAC (six half units) to the drive, so the dc gain from drive to feedback
+* plate is exactly -3. The drive sits at dcm, split by vdiff.
 rfbp sump fbmp 4G
 rfbn sumn fbmn 4G
 rdacp sump drivep 1.3333G
@@ -82,12 +82,12 @@ vdcm dcm 0 0.14
 vdiff drivep driven 0
 rdrivep drivep dcm 1k
 rdriven driven dcm 1k
-* Level shifters: Cls (3 pF) holding vgb - vamp, and the rest of the gate
+* Level shifters: Cls (6 pF) holding vgb - vamp, and the rest of the gate
 * capacitance to vgb, sized from the ac ratio below.
 vshp shiftp ampp 0.9
 vshn shiftn ampn 0.9
-rlsp gatep shiftp 333.3Meg
-rlsn gaten shiftn 333.3Meg
+rlsp gatep shiftp 166.7Meg
+rlsn gaten shiftn 166.7Meg
 rgp gatep vgb 1e15
 rgn gaten vgb 1e15
 * CMFB: the sense node follows the output common mode through its capacitors
@@ -121,7 +121,7 @@ let kls = mag((v(gatep) - v(gaten)) / (v(ampp) - v(ampn)))
 let asf = mag((v(fbcp) - v(fbcn)) / (v(gatep) - v(gaten)))
 set kls = "$&kls"
 set asf = "$&asf"
-let rg = 333.3e6 * kls / (1 - kls)
+let rg = 166.7e6 * kls / (1 - kls)
 alter rgp = rg
 alter rgn = rg
 

@@ -26,8 +26,11 @@ xmpcd vbpc vbpc vdd vdd sg13_hv_pmos w=64u l=0.45u ng=8
 xmnpcd vbpc nbias vss vss sg13_lv_nmos w=12u l=2u
 
 * second-stage load gate
-xmpl nload ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
-xmnl nload nload vss vss sg13_hv_nmos w=40u l=0.6u ng=4
+* Fed from vdd through a resistor and not from ibias, so the second stage
+* runs at 100 to 130 uA at 1.08 V, where its swing is tight, and near
+* 280 uA at fast_hot, where the driver Vsg must hold the top stack.
+xrpl vdd nload vss rppd w=0.5u l=55u                         ; 29 k, 20 uA at typical
+xmnl nload nload vss vss sg13_hv_nmos w=80u l=0.8u ng=8
 
 * fixed part of the top current
 xmnf vtopf nbias vss vss sg13_lv_nmos w=12u l=2u
@@ -56,12 +59,14 @@ xm10t top_p trim vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8
 
 * second stage
 * The pmos drivers hold the first-stage outputs one pmos Vsg below vdd, which
-* leaves the boosted nmos stack room at every corner. The hv loads give twice
-* times the output resistance of an lv nmos at the same saturation voltage.
-xm11 outp out1n vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24    ; 180 uA
-xm12 outn out1p vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
-xm13 outp nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
-xm14 outn nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
+* leaves the boosted nmos stack room at every corner. At 0.25 um the driver
+* has the Vsg of a 0.5 um device of the same W/L at a quarter of its gate
+* capacitance, which keeps the first-stage output pole well above the
+* crossover.
+xm11 outp out1n vdd vdd sg13_lv_pmos w=70u l=0.25u ng=14    ; 180 uA at typical
+xm12 outn out1p vdd vdd sg13_lv_pmos w=70u l=0.25u ng=14
+xm13 outp nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72    ; hv, a quarter of the lv output conductance
+xm14 outn nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72
 
 * miller compensation
 xcc1 out1n ccp cap_cmim w=21.9u l=21.9u                      ; 0.72 pF, bottom plate on the resistor side
