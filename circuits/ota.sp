@@ -69,10 +69,10 @@ xm13 outp nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72    ; hv, a quarter of t
 xm14 outn nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72
 
 * miller compensation
-xcc1 out1n ccp cap_cmim w=21.9u l=21.9u                      ; 0.72 pF, bottom plate on the resistor side
-xcc2 out1p ccn cap_cmim w=21.9u l=21.9u
-xrz1 ccp outp vss rppd w=1u l=4.6u                           ; 1.2 k, zero near 300 MHz
-xrz2 ccn outn vss rppd w=1u l=4.6u
+xcc1 out1n ccp cap_cmim w=22.5u l=22.5u                      ; 0.76 pF, bottom plate on the resistor side
+xcc2 out1p ccn cap_cmim w=22.5u l=22.5u
+xrz1 ccp outp vss rppd w=1u l=5.75u                          ; 1.5 k, zero near 200 MHz
+xrz2 ccn outn vss rppd w=1u l=5.75u
 
 * hold until ready
 xnand hold p2 ready vdd vss ota_nand
