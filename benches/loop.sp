@@ -1,8 +1,9 @@
 SICARD loop: amplify-state stability with switches and both followers in the loop
 * Double injection (voltage, then current) at two breaks: between the inner
 * follower outputs and the feedback switches (differential), and between the
-* CMFB sense node and the error-pair gate (common mode). benches/loop.tcl
-* turns the responses into loop gain and margins.
+* CMFB sense node and the error-pair gate (common mode), the latter in p2 and
+* again in p1. benches/loop.tcl turns the responses into loop gain and
+* margins.
 
 .include ../circuits/bias.sp
 .include ../circuits/bootstrap_switch.sp
@@ -181,5 +182,21 @@ alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = -0.5
 ac dec 40 1k 3g
 wrdata loop_fi.dat i(vbp) i(vbn)
+alter @ibp[acmag] = 0
+alter @ibn[acmag] = 0
+
+* common-mode loop in p1: the level-shifter switches tie the outputs to vamp
+* and the sense node is reset to vamp
+alterparam ph=1
+alterparam dacon=1
+reset
+op
+alter @vbc[acmag] = 1
+ac dec 40 1k 3g
+wrdata loop_pv.dat v(cms) v(cmg)
+alter @vbc[acmag] = 0
+alter @ibc[acmag] = 1
+ac dec 40 1k 3g
+wrdata loop_pi.dat i(vbc)
 .endc
 .end

@@ -9,6 +9,7 @@
 #                             with 1 A injected (half a side each way)
 #   loop_cv.dat, loop_ci.dat  CMFB break: v(cms) v(cmg), then i(vbc)
 #   loop_fv.dat, loop_fi.dat  differential break, DAC capacitors floating
+#   loop_pv.dat, loop_pi.dat  CMFB break in p1, as loop_cv.dat and loop_ci.dat
 # With Tv = -v(driver) / v(load) and Ti = -(1 + i) / i, where i flows from the
 # load side into the driver side through the break source,
 # T = (Tv Ti - 1) / (Tv + Ti + 2).
@@ -114,16 +115,16 @@ proc differential {folder voltages currents} {
     margin $frequencies $loop
 }
 
-proc common {folder} {
-    set v [read_complex [file join $folder loop_cv.dat] {v(cms) v(cmg)}]
-    set i [read_complex [file join $folder loop_ci.dat] {i(vbc)}]
-    if {[llength $v] != [llength $i]} { fail "loop_cv.dat and loop_ci.dat differ in length" }
+proc common {folder voltages currents} {
+    set v [read_complex [file join $folder $voltages] {v(cms) v(cmg)}]
+    set i [read_complex [file join $folder $currents] {i(vbc)}]
+    if {[llength $v] != [llength $i]} { fail "$voltages and $currents differ in length" }
     set frequencies {}
     set loop {}
     foreach vrow $v irow $i {
         lassign $vrow f sense gate
         lassign $irow g flow
-        if {abs($f - $g) > 1e-6 * $f} { fail "loop_cv.dat and loop_ci.dat differ in frequency" }
+        if {abs($f - $g) > 1e-6 * $f} { fail "$voltages and $currents differ in frequency" }
         set tv [neg [div $sense $gate]]
         set ti [neg [div [add {1 0} $flow] $flow]]
         lappend frequencies $f
@@ -135,7 +136,8 @@ proc common {folder} {
 set folder [run_folder]
 
 lassign [differential $folder loop_dv.dat loop_di.dat] crossing phase_margin gain
-lassign [common $folder] cm_crossing cm_margin cm_gain
+lassign [common $folder loop_cv.dat loop_ci.dat] cm_crossing cm_margin cm_gain
+lassign [common $folder loop_pv.dat loop_pi.dat] sample_crossing sample_margin sample_gain
 lassign [differential $folder loop_fv.dat loop_fi.dat] float_crossing float_margin float_gain
 
 puts [format "dc_loop_gain_db = %.3f" $gain]
@@ -144,3 +146,5 @@ puts [format "phase_margin_deg = %.3f" $phase_margin]
 puts [format "cm_crossover_mhz = %.3f" [expr {$cm_crossing / 1e6}]]
 puts [format "cm_phase_margin_deg = %.3f" $cm_margin]
 puts [format "floating_dac_phase_margin_deg = %.3f" $float_margin]
+puts [format "cm_p1_crossover_mhz = %.3f" [expr {$sample_crossing / 1e6}]]
+puts [format "cm_p1_phase_margin_deg = %.3f" $sample_margin]

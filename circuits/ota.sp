@@ -87,9 +87,14 @@ xmso out1n out1p p1h vss ota_miller_short
 * In p1 the level shifters tie the outputs to vamp, and the sense node is
 * reset to vamp as well. Every amplify phase therefore starts from the same
 * charge, and no switch touches the outputs while they swing.
+* The reset goes through 62 k. Through the switch alone the sense node
+* followed vamp, and so the outputs, without the capacitive divider, and the
+* p1 loop kept only 43 to 48 deg. In steady state the node moves only by the
+* few mV between cmref and vamp, so the slow reset costs nothing.
 xcsp cms outp cap_cmim w=10u l=10u                           ; 150 fF
 xcsn cms outn cap_cmim w=10u l=10u
-xs1 cms vamp p1h vss ota_cmfb_switch
+xs1 cms cmsr p1h vss ota_cmfb_switch
+xrs cmsr vamp vss rppd w=0.5u l=120u
 
 * error pair
 * Undegenerated in weak inversion, so it fits under cmref at slow_cold, and
@@ -121,10 +126,12 @@ xccm cmref vss cap_cmim w=18u l=18u                          ; 0.5 pF
 xcvcm vcm_in vss cap_cmim w=26u l=26u                        ; 1 pF
 
 * vamp meets the amplifier outputs through the level-shifter switches in
-* p1, so it gets its own divider to keep cmref and vcm_in quiet
+* p1, so it gets its own divider to keep cmref and vcm_in quiet. Its
+* capacitor is kept small: vamp has to follow the outputs in p1, and any lag
+* there is phase lost in the p1 common-mode loop.
 xr4 vdd vamp vss rppd w=0.5u l=118.7u
 xr5 vamp vss vss rppd w=0.5u l=107.8u
-xcvamp vamp vss cap_cmim w=26u l=26u                         ; 1 pF
+xcvamp vamp vss cap_cmim w=7u l=7u                           ; 75 fF
 .ends ota
 .subckt ota_nand y a b vdd vss
 xmp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -85,9 +85,12 @@ file mkdir $base/known $base/unstable $base/clockwise
 #   2000 / ((1 + jf/100k) (1 + jf/20M) (1 + jf/30M)): 45.023 MHz, -32.244
 #   -conj(94 / ((1 + jf/100k) (1 + jf/300M))): 9.395 MHz, the phase turns
 #     counter-clockwise from 180 to 271.184 degrees, margin 91.184
+#   3000 / ((1 + jf/10k) (1 + jf/30M) (1 + jf/200M)): 23.468 MHz, margin
+#     45.297 degrees
 write_break $base/known differential loop_dv.dat loop_di.dat 1000 {1e5 3e8}
 write_break $base/known common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 1
 write_break $base/known differential loop_fv.dat loop_fi.dat 2000 {1e5 2e7 3e7}
+write_break $base/known common loop_pv.dat loop_pi.dat 3000 {1e4 3e7 2e8}
 lassign [run $base/known] status figures
 check "known: runs" [expr {$status == 0}]
 check "known: crossover 95.306 MHz" [near $figures crossover_mhz 95.306 0.4]
@@ -96,20 +99,25 @@ check "known: 60 dB at 1 kHz" [near $figures dc_loop_gain_db 60.0 0.01]
 check "known: common-mode crossover 9.395 MHz" [near $figures cm_crossover_mhz 9.395 0.05]
 check "known: common-mode margin 91.184 degrees" [near $figures cm_phase_margin_deg 91.184 0.3]
 check "known: an unstable loop reads -32.244 degrees" [near $figures floating_dac_phase_margin_deg -32.244 0.5]
+check "known: p1 common-mode crossover 23.468 MHz" [near $figures cm_p1_crossover_mhz 23.468 0.1]
+check "known: p1 common-mode margin 45.297 degrees" [near $figures cm_p1_phase_margin_deg 45.297 0.3]
 
 # the same loops the other way round: the unstable one at the main break
 write_break $base/unstable differential loop_dv.dat loop_di.dat 2000 {1e5 2e7 3e7}
 write_break $base/unstable common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 1
 write_break $base/unstable differential loop_fv.dat loop_fi.dat 1000 {1e5 3e8}
+write_break $base/unstable common loop_pv.dat loop_pi.dat 2000 {1e5 2e7 3e7}
 lassign [run $base/unstable] status figures
 check "reversed: margin -32.244 degrees" [near $figures phase_margin_deg -32.244 0.5]
 check "reversed: crossover 45.023 MHz" [near $figures crossover_mhz 45.023 0.3]
 check "reversed: floating margin 72.436 degrees" [near $figures floating_dac_phase_margin_deg 72.436 0.3]
+check "reversed: p1 common-mode margin -32.244 degrees" [near $figures cm_p1_phase_margin_deg -32.244 0.5]
 
 # a negative return ratio whose phase turns clockwise does not encircle -1
 write_break $base/clockwise differential loop_dv.dat loop_di.dat 1000 {1e5 3e8}
 write_break $base/clockwise common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 0
 write_break $base/clockwise differential loop_fv.dat loop_fi.dat 1000 {1e5 3e8}
+write_break $base/clockwise common loop_pv.dat loop_pi.dat 3000 {1e4 3e7 2e8}
 lassign [run $base/clockwise] status figures
 check "clockwise: common-mode margin -91.184 degrees" [near $figures cm_phase_margin_deg -91.184 0.3]
 
@@ -118,12 +126,23 @@ file mkdir $base/missing
 file copy $base/known/loop_dv.dat $base/known/loop_di.dat $base/known/loop_cv.dat $base/missing
 lassign [run $base/missing] status figures
 check "missing file: fails" [expr {$status != 0 && [dict size $figures] == 0}]
+file mkdir $base/missing_p1
+file copy {*}[glob $base/known/loop_*.dat] $base/missing_p1
+file delete $base/missing_p1/loop_pi.dat
+lassign [run $base/missing_p1] status figures
+check "missing p1 current file: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 file copy $base/known $base/garbled
 set channel [open $base/garbled/loop_ci.dat a]
 puts $channel "3.1e9 0.1 zero"
 close $channel
 lassign [run $base/garbled] status figures
 check "garbled number: fails" [expr {$status != 0 && [dict size $figures] == 0}]
+file copy $base/known $base/garbled_p1
+set channel [open $base/garbled_p1/loop_pv.dat a]
+puts $channel "3.1e9 0.1"
+close $channel
+lassign [run $base/garbled_p1] status figures
+check "short p1 row: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 file copy $base/known $base/shifted
 set channel [open $base/shifted/loop_di.dat]
 set lines [split [string trim [read $channel]] \n]
