@@ -75,10 +75,23 @@ xrz1 ccp outp vss rppd w=1u l=5.75u                          ; 1.5 k, zero near 
 xrz2 ccn outn vss rppd w=1u l=5.75u
 
 * hold until ready
+* The boosters hold the folding nodes far harder than any switch can, so a
+* fold short alone passes most of the input current. From the end of p1 to
+* ready the tail is therefore tied to both folding nodes, which leaves the
+* input pair without drain-source voltage and the folds with their usual
+* current, and a transmission gate holds the Miller nodes against what still
+* leaks. The tail stays free in p1, so the slow trim learns the common-mode
+* balance of the working amplifier. Tied down through p1 as well, it left
+* the output common mode 30 to 50 mV off in p2 at the slow corners.
 xnand hold p2 ready vdd vss ota_nand
 xinv release hold vdd vss ota_inv
+xnor steer p1 ready vdd vss ota_nor
 xmsh fold_n fold_p hold vss ota_fold_short
 xmsp top_n top_p release vdd ota_top_short
+xmhn tail steer fold_n vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmhp tail steer fold_p vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmon out1n hold out1p vss sg13_lv_nmos w=12u l=0.13u ng=2
+xmop out1n release out1p vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * The Miller node holds its difference for about 150 ns against the
 * cascodes alone, so p1 also shorts it through an hv switch on p1h.
 xmso out1n out1p p1h vss ota_miller_short
@@ -142,6 +155,13 @@ xmn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
 * below vss, so it carries a small MIM to hold the top device under 1.5 V.
 xcmid mid vss cap_cmim w=3.7u l=3.7u                         ; 20 fF
 .ends ota_nand
+
+.subckt ota_nor y a b vdd vss
+xmp1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp2 y b mid vdd sg13_lv_pmos w=2u l=0.13u
+xmn1 y a vss vss sg13_lv_nmos w=1u l=0.13u
+xmn2 y b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends ota_nor
 
 .subckt ota_inv y a vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
