@@ -10,12 +10,12 @@ xmnref nbias nbias vss vss sg13_lv_nmos w=12u l=2u          ; one 20 uA finger o
 * The kit's lv nmos has an intrinsic gain of only 15 to 30, so each cascode
 * gate is driven by a one-device booster. It holds its folding node one Vgs
 * above vss and multiplies the output resistance of the nmos side by its
-* gain of 5 to 10. The load is a resistor and not a current source: with a
+* gain of 4 to 6. The load is a resistor and not a current source: with a
 * megohm on the cascode gate the operating point of the amplify state failed
 * to converge at fast_hot.
-xrbln vdd g5n vss rhigh w=0.5u l=7.5u                       ; 20 k, 10 to 50 uA
+xrbln vdd g5n vss rhigh w=0.5u l=7.5u                       ; 20 k, 8 to 45 uA
 xrblp vdd g5p vss rhigh w=0.5u l=7.5u
-xmbn g5n fold_n vss vss sg13_lv_nmos w=8u l=1u              ; folding node at 0.29 to 0.38 V over the corners
+xmbn g5n fold_n vss vss sg13_lv_nmos w=8u l=1u              ; folding node at 0.31 to 0.35 V over the corners
 xmbp g5p fold_p vss vss sg13_lv_nmos w=8u l=1u
 
 * pmos cascode gate
@@ -119,7 +119,7 @@ xmd dtop dtop vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13      ; short, to keep the
 xmdr dref dref vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13
 
 * slow path
-* A 3 uA pair with a mirror load integrates the common-mode error on xcs and
+* A 4 uA pair with a mirror load integrates the common-mode error on xcs and
 * drives the trim sources, so the ratio errors of the fixed part and of the
 * error pair leave no dc offset. Its zero sits near 2 MHz.
 xms1 trim cmg stail vss sg13_lv_nmos w=4u l=1u
