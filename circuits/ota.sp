@@ -10,12 +10,12 @@ xmnref nbias nbias vss vss sg13_lv_nmos w=12u l=2u          ; one 20 uA finger o
 * The kit's lv nmos has an intrinsic gain of only 15 to 30, so each cascode
 * gate is driven by a one-device booster. It holds its folding node one Vgs
 * above vss and multiplies the output resistance of the nmos side by its
-* gain of 5 to 10. The load is a resistor and not a current source: with a
+* gain of 4 to 6. The load is a resistor and not a current source: with a
 * megohm on the cascode gate the operating point of the amplify state failed
 * to converge at fast_hot.
-xrbln vdd g5n vss rhigh w=0.5u l=7.5u                       ; 20 k, 10 to 50 uA
+xrbln vdd g5n vss rhigh w=0.5u l=7.5u                       ; 20 k, 8 to 45 uA
 xrblp vdd g5p vss rhigh w=0.5u l=7.5u
-xmbn g5n fold_n vss vss sg13_lv_nmos w=8u l=1u              ; folding node at 0.29 to 0.38 V over the corners
+xmbn g5n fold_n vss vss sg13_lv_nmos w=8u l=1u              ; folding node at 0.31 to 0.35 V over the corners
 xmbp g5p fold_p vss vss sg13_lv_nmos w=8u l=1u
 
 * pmos cascode gate
@@ -26,8 +26,11 @@ xmpcd vbpc vbpc vdd vdd sg13_hv_pmos w=64u l=0.45u ng=8
 xmnpcd vbpc nbias vss vss sg13_lv_nmos w=12u l=2u
 
 * second-stage load gate
-xmpl nload ibias vdd vdd sg13_lv_pmos w=4u l=0.5u
-xmnl nload nload vss vss sg13_hv_nmos w=40u l=0.6u ng=4
+* Fed from vdd through a resistor and not from ibias, so the second stage
+* runs at 100 to 130 uA at 1.08 V, where its swing is tight, and near
+* 280 uA at fast_hot, where the driver Vsg must hold the top stack.
+xrpl vdd nload vss rppd w=0.5u l=55u                         ; 29 k, 20 uA at typical
+xmnl nload nload vss vss sg13_hv_nmos w=80u l=0.8u ng=8
 
 * fixed part of the top current
 xmnf vtopf nbias vss vss sg13_lv_nmos w=12u l=2u
@@ -56,24 +59,39 @@ xm10t top_p trim vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8
 
 * second stage
 * The pmos drivers hold the first-stage outputs one pmos Vsg below vdd, which
-* leaves the boosted nmos stack room at every corner. The hv loads give twice
-* times the output resistance of an lv nmos at the same saturation voltage.
-xm11 outp out1n vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24    ; 180 uA
-xm12 outn out1p vdd vdd sg13_lv_pmos w=120u l=0.5u ng=24
-xm13 outp nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
-xm14 outn nload vss vss sg13_hv_nmos w=360u l=0.6u ng=36
+* leaves the boosted nmos stack room at every corner. At 0.25 um the driver
+* has the Vsg of a 0.5 um device of the same W/L at a quarter of its gate
+* capacitance, which keeps the first-stage output pole well above the
+* crossover.
+xm11 outp out1n vdd vdd sg13_lv_pmos w=70u l=0.25u ng=14    ; 180 uA at typical
+xm12 outn out1p vdd vdd sg13_lv_pmos w=70u l=0.25u ng=14
+xm13 outp nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72    ; hv, a quarter of the lv output conductance
+xm14 outn nload vss vss sg13_hv_nmos w=720u l=0.8u ng=72
 
 * miller compensation
-xcc1 out1n ccp cap_cmim w=21.9u l=21.9u                      ; 0.72 pF, bottom plate on the resistor side
-xcc2 out1p ccn cap_cmim w=21.9u l=21.9u
-xrz1 ccp outp vss rppd w=1u l=4.6u                           ; 1.2 k, zero near 300 MHz
-xrz2 ccn outn vss rppd w=1u l=4.6u
+xcc1 out1n ccp cap_cmim w=22.5u l=22.5u                      ; 0.76 pF, bottom plate on the resistor side
+xcc2 out1p ccn cap_cmim w=22.5u l=22.5u
+xrz1 ccp outp vss rppd w=1u l=5.75u                          ; 1.5 k, zero near 200 MHz
+xrz2 ccn outn vss rppd w=1u l=5.75u
 
 * hold until ready
+* The boosters hold the folding nodes far harder than any switch can, so a
+* fold short alone passes most of the input current. From the end of p1 to
+* ready the tail is therefore tied to both folding nodes, which leaves the
+* input pair without drain-source voltage and the folds with their usual
+* current, and a transmission gate holds the Miller nodes against what still
+* leaks. The tail stays free in p1, so the slow trim learns the common-mode
+* balance of the working amplifier. Tied down through p1 as well, it left
+* the output common mode 30 to 50 mV off in p2 at the slow corners.
 xnand hold p2 ready vdd vss ota_nand
 xinv release hold vdd vss ota_inv
+xnor steer p1 ready vdd vss ota_nor
 xmsh fold_n fold_p hold vss ota_fold_short
 xmsp top_n top_p release vdd ota_top_short
+xmhn tail steer fold_n vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmhp tail steer fold_p vss sg13_lv_nmos w=20u l=0.13u ng=4
+xmon out1n hold out1p vss sg13_lv_nmos w=12u l=0.13u ng=2
+xmop out1n release out1p vdd sg13_lv_pmos w=24u l=0.13u ng=4
 * The Miller node holds its difference for about 150 ns against the
 * cascodes alone, so p1 also shorts it through an hv switch on p1h.
 xmso out1n out1p p1h vss ota_miller_short
@@ -82,9 +100,14 @@ xmso out1n out1p p1h vss ota_miller_short
 * In p1 the level shifters tie the outputs to vamp, and the sense node is
 * reset to vamp as well. Every amplify phase therefore starts from the same
 * charge, and no switch touches the outputs while they swing.
+* The reset goes through 62 k. Through the switch alone the sense node
+* followed vamp, and so the outputs, without the capacitive divider, and the
+* p1 loop kept only 43 to 48 deg. In steady state the node moves only by the
+* few mV between cmref and vamp, so the slow reset costs nothing.
 xcsp cms outp cap_cmim w=10u l=10u                           ; 150 fF
 xcsn cms outn cap_cmim w=10u l=10u
-xs1 cms vamp p1h vss ota_cmfb_switch
+xs1 cms cmsr p1h vss ota_cmfb_switch
+xrs cmsr vamp vss rppd w=0.5u l=120u
 
 * error pair
 * Undegenerated in weak inversion, so it fits under cmref at slow_cold, and
@@ -96,7 +119,7 @@ xmd dtop dtop vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13      ; short, to keep the
 xmdr dref dref vdd vdd sg13_lv_pmos w=65u l=0.15u ng=13
 
 * slow path
-* A 3 uA pair with a mirror load integrates the common-mode error on xcs and
+* A 4 uA pair with a mirror load integrates the common-mode error on xcs and
 * drives the trim sources, so the ratio errors of the fixed part and of the
 * error pair leave no dc offset. Its zero sits near 2 MHz.
 xms1 trim cmg stail vss sg13_lv_nmos w=4u l=1u
@@ -116,10 +139,12 @@ xccm cmref vss cap_cmim w=18u l=18u                          ; 0.5 pF
 xcvcm vcm_in vss cap_cmim w=26u l=26u                        ; 1 pF
 
 * vamp meets the amplifier outputs through the level-shifter switches in
-* p1, so it gets its own divider to keep cmref and vcm_in quiet
+* p1, so it gets its own divider to keep cmref and vcm_in quiet. Its
+* capacitor is kept small: vamp has to follow the outputs in p1, and any lag
+* there is phase lost in the p1 common-mode loop.
 xr4 vdd vamp vss rppd w=0.5u l=118.7u
 xr5 vamp vss vss rppd w=0.5u l=107.8u
-xcvamp vamp vss cap_cmim w=26u l=26u                         ; 1 pF
+xcvamp vamp vss cap_cmim w=7u l=7u                           ; 75 fF
 .ends ota
 .subckt ota_nand y a b vdd vss
 xmp1 y a vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -130,6 +155,13 @@ xmn2 mid b vss vss sg13_lv_nmos w=1u l=0.13u
 * below vss, so it carries a small MIM to hold the top device under 1.5 V.
 xcmid mid vss cap_cmim w=3.7u l=3.7u                         ; 20 fF
 .ends ota_nand
+
+.subckt ota_nor y a b vdd vss
+xmp1 mid a vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmp2 y b mid vdd sg13_lv_pmos w=2u l=0.13u
+xmn1 y a vss vss sg13_lv_nmos w=1u l=0.13u
+xmn2 y b vss vss sg13_lv_nmos w=1u l=0.13u
+.ends ota_nor
 
 .subckt ota_inv y a vdd vss
 xmp y a vdd vdd sg13_lv_pmos w=2u l=0.13u
