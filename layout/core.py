@@ -28,7 +28,8 @@ PARTNERS = [("xota.xm1", "xota.xm2"), ("xota.xm3", "xota.xm4"), ("xota.xm5", "xo
             ("xota.xm9t", "xota.xm10t"), ("xota.xm11", "xota.xm12"), ("xota.xm13", "xota.xm14"),
             ("xota.xmbn", "xota.xmbp"), ("xota.xrbln", "xota.xrblp"), ("xota.xcc1", "xota.xcc2"),
             ("xota.xrz1", "xota.xrz2"), ("xota.xcsp", "xota.xcsn"), ("xota.xme1", "xota.xme2"),
-            ("xota.xmd", "xota.xmdr"), ("xota.xms1", "xota.xms2"), ("xota.xmsd", "xota.xmsm")]
+            ("xota.xmd", "xota.xmdr"), ("xota.xms1", "xota.xms2"), ("xota.xmsd", "xota.xmsm"),
+            ("xota.xmhn", "xota.xmhp")]
 PARTNER_INSTANCES = [("xlsp", "xlsn"), ("xfpp", "xfpn")]
 
 POWER = ("vss", "vdd", "vddh")
@@ -1136,13 +1137,14 @@ def floorplan():
     second.routes = {"strips": up, "g": down}
     rows.append(Row(symmetric([mos("xlsp.xsa", {"strips": down, "g": up}), first],
                               [mos("xs1.xn", {"strips": down, "g": up})]), flip=True, name="loads"))
-    loads = symmetric([second], [mos("xmso.xn", {"strips": up}, first="d"), mos("xmnl", {"strips": up})])
+    loads = symmetric([second], [mos("xmso.xn", {"strips": up}, first="d"), mos("xmon", {"strips": up}, first="d"),
+                                 mos("xmnl", {"strips": up})])
     rows.append(Row([mos("xmpcd", {"strips": up})] + loads, name="loads", centre=(1, len(loads))))
 
     # second-stage drivers and the zero resistors
     rows.append(Row(symmetric([mos("xm11", {"strips": down, "g": up}, gate_side="right"),
                                Res("xrz1", {"a": up, "b": down})],
-                              [mos("xmpl", {"strips": down, "g": up})]),
+                              [mos("xmop", {"strips": down, "g": up}, first="d")]),
                     name="second stage pmos"))
 
     # Miller caps in the middle, decoupling and the level dividers beside them
@@ -1151,7 +1153,8 @@ def floorplan():
     rows.append(Row([Res("xr1", longest=divider), Res("xr2", longest=divider), Res("xr3", longest=divider),
                      Cap("xcvcm", ("top", "up", 0.5), ("bottom", "up", 0.1)), miller, miller.mirrored(),
                      Cap("xcvamp", ("top", "up", 0.5), ("bottom", "up", 0.9)),
-                     Res("xr4", longest=divider), Res("xr5", longest=divider)], gap=1.5, align="top", name="miller",
+                     Res("xr4", longest=divider), Res("xr5", longest=divider), Res("xrs", longest=divider),
+                     Res("xrpl", longest=divider)], gap=1.5, align="top", name="miller",
                     centre=(4, 5)))
 
     # cascodes, boosters and their loads; the pmos cascodes sit under the
@@ -1167,7 +1170,9 @@ def floorplan():
                       {"d": down, "s": up, "g": up})
     short = mos("xmsh.xn", {"strips": down, "g": up}, first="d")
     folding = mos("xm3", {"d": down, "s": up, "g": up})
-    rows.append(Row([folding, short, pair, Space(short.extent()[1] - short.extent()[0]), folding.mirrored()],
+    hold = mos("xmhn", {"strips": down, "g": up})
+    rows.append(Row([folding, short, hold, pair, hold.mirrored(), Space(short.extent()[1] - short.extent()[0]),
+                     folding.mirrored()],
                     flip=True, name="fold"))
 
     # top current sources
