@@ -54,8 +54,8 @@ channel between its row and the next, and each net has one Metal3 track in a
 channel. A net that reaches more than one channel gets one Metal4 trunk, and
 vss, vdd and vddh run on trunks at both sides. Signal trunks keep away from
 the capacitors that carry amp, gate or out1. Every port is labelled on metal
-in the top cell. p1 and p2h reach no device of the core and are labelled
-pads.
+in the top cell. p2h reaches no device of the core and is labelled on a
+pad.
 
 Checks and extraction
 ---------------------

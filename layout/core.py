@@ -1186,7 +1186,8 @@ def floorplan():
                      [mos("xmnref", {"strips": down}), mos("xmet", {"strips": down}), mos("xmst", {"strips": down}),
                       mos("xmnpcd", {"strips": down}), mos("xmnf", {"strips": down}),
                       mos("xnand.xmn1", {"strips": down}), mos("xnand.xmn2", {"strips": down}),
-                      mos("xinv.xmn", {"strips": down})])
+                      mos("xinv.xmn", {"strips": down}), mos("xnor.xmn1", {"strips": down}),
+                      mos("xnor.xmn2", {"strips": down})])
     rows.append(Row([Cap("xcs", ("top", "down", 0.9), ("bottom", "down", 0.8))] + bias +
                     [Cap("xcvgb", ("top", "down", 0.1), ("bottom", "down", 0.2))], name="nmos bias",
                     centre=(1, len(bias)), towers=(0, len(bias) + 1)))
@@ -1197,7 +1198,9 @@ def floorplan():
                                mos("xmdf", {"strips": down, "g": up}), mos("xmpn", {"strips": down, "g": up}),
                                mos("xnand.xmp1", {"strips": down, "g": up}),
                                mos("xnand.xmp2", {"strips": down, "g": up}),
-                               mos("xinv.xmp", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
+                               mos("xinv.xmp", {"strips": down, "g": up}),
+                               mos("xnor.xmp1", {"strips": down, "g": up}),
+                               mos("xnor.xmp2", {"strips": down, "g": up})]), flip=True, name="pmos bias"))
     return rows
 
 
