@@ -14,12 +14,15 @@
 # load side into the driver side through the break source,
 # T = (Tv Ti - 1) / (Tv + Ti + 2).
 #
-# The margin is 180 degrees plus the phase at the first downward crossing of
+# The margin is the angle from -1 to T at the first downward crossing of
 # unit magnitude, with the phase followed continuously from the lowest
-# frequency. A loop whose return ratio is negative at low frequency (the
-# common-mode loop, around a positive inner loop) is stable only if its phase
-# turns counter-clockwise from 180 degrees, so its margin is the phase at the
-# crossing less 180.
+# frequency and the angle taken between -180 and 180 degrees. A loop that
+# starts at 0 degrees reads 180 plus its phase. A loop whose return ratio is
+# negative at low frequency (the common-mode loop, around a positive inner
+# loop) is stable only if its phase turns counter-clockwise from 180
+# degrees, and one with a pair of right-half-plane poles at low frequency
+# (the p1 common-mode loop at slow_cold) only if it passes 180 degrees
+# counter-clockwise; both read the phase at the crossing less 180.
 
 proc fail {message} {
     puts stderr "loop: $message"
@@ -71,7 +74,6 @@ proc margin {frequencies loop} {
         lappend phases $phase
         set previous $phase
     }
-    set start [lindex $phases 0]
     set gains [lmap value $loop { expr {20 * log10([magnitude $value])} }]
     if {[lindex $gains 0] <= 0} { fail "the loop gain is below 1 at the lowest frequency" }
 
@@ -85,11 +87,7 @@ proc margin {frequencies loop} {
             set crossing [expr {10 ** ($f0 + $share * ($f1 - $f0))}]
             set p0 [lindex $phases $k-1]
             set phase [expr {$p0 + $share * ([lindex $phases $k] - $p0)}]
-            if {abs($start) < 90} {
-                set margin [expr {180 + $phase - 360 * round($start / 360.0)}]
-            } else {
-                set margin [expr {$phase - 180 - 360 * round(($start - 180) / 360.0)}]
-            }
+            set margin [expr {$phase - 180 - 360 * round(($phase - 180) / 360.0)}]
             return [list $crossing $margin [lindex $gains 0]]
         }
     }

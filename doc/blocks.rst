@@ -97,6 +97,31 @@ on the negative side) and the refn switches NMOS (dn\ *j* positive, up\ *j*
 negative). Comparator j has the threshold (2j - 7)/8 of Vref, so t1 is the
 lowest (-5/8) and t6 the highest (+5/8), and D = t1 + ... + t6 - 3.
 
+Amplifier
+---------
+
+The ota is a folded cascode with a PMOS input pair, followed by a
+common-source stage with PMOS drivers and hv NMOS loads, Miller compensated
+with a series zero resistor. The kit's lv NMOS has an intrinsic gain of only
+15 to 30, so each NMOS cascode gate is driven by a one-device booster that
+holds its folding node one Vgs above vss. The PMOS drivers hold the
+first-stage outputs one PMOS Vsg below vdd, which leaves the boosted NMOS
+stack room at every corner.
+
+The common mode is held by two paths. Most of the first stage's top current
+is fixed. A fast, undegenerated error pair, driven from the sense capacitors
+on the outputs, sets 40 uA of it, and a slow pair of 4 uA integrates the
+remaining error on 1.5 pF and trims the top sources, so the mirrors' ratio
+errors leave no offset at dc. In p1 the level shifters tie the outputs to
+vamp and the sense node is reset to vamp through 62 k, so every amplify
+phase starts from the same charge.
+
+From the end of p1 until ready, the amplifier is held: the tail is tied to
+both folding nodes, so the input pair has no drain-source voltage, and a
+transmission gate shorts the first-stage outputs. A fold short alone would
+not hold, because the boosters hold the folding nodes harder than a switch
+can pull them. The hold bench checks this with ready 27.7 ns late.
+
 Bias outputs
 ------------
 

@@ -20,11 +20,16 @@ proc cdiv {a b} {
     list [expr {($p * $r + $q * $s) / $d}] [expr {($q * $r - $p * $s) / $d}]
 }
 
-# gain / product of (1 + j f / pole); sign -1 negates, mirror 1 conjugates
-proc loop_at {f gain poles sign mirror} {
+# gain * product of (1 + j f / zero) / product of (1 + j f / pole); a
+# negative pole is in the right half plane, 1 / (1 - j f / |pole|); sign -1
+# negates, mirror 1 conjugates
+proc loop_at {f gain poles sign mirror {zeros {}}} {
     set value [list $gain 0.0]
     foreach pole $poles {
         set value [cdiv $value [list 1.0 [expr {$f / $pole}]]]
+    }
+    foreach zero $zeros {
+        set value [cmul $value [list 1.0 [expr {$f / $zero}]]]
     }
     lassign $value re im
     if {$mirror} { set im [expr {-$im}] }
@@ -45,11 +50,11 @@ proc write_file {path header rows} {
 }
 
 # one break's files; kind is differential or common
-proc write_break {folder kind voltages currents gain poles {sign 1} {mirror 0}} {
+proc write_break {folder kind voltages currents gain poles {sign 1} {mirror 0} {zeros {}}} {
     set vrows {}
     set irows {}
     foreach f [frequencies] {
-        lassign [loop_at $f $gain $poles $sign $mirror] tre tim
+        lassign [loop_at $f $gain $poles $sign $mirror $zeros] tre tim
         set x [list [expr {2 * $tre + 1}] [expr {2 * $tim}]]
         set flow [cdiv {-1.0 0.0} [list [expr {1 + [lindex $x 0]}] [lindex $x 1]]]
         if {$kind eq "differential"} {
@@ -120,6 +125,16 @@ write_break $base/clockwise differential loop_fv.dat loop_fi.dat 1000 {1e5 3e8}
 write_break $base/clockwise common loop_pv.dat loop_pi.dat 3000 {1e4 3e7 2e8}
 lassign [run $base/clockwise] status figures
 check "clockwise: common-mode margin -91.184 degrees" [near $figures cm_phase_margin_deg -91.184 0.3]
+
+# Two right-half-plane poles at 10 kHz turn the p1 loop counter-clockwise
+# through 180 degrees, and a zero at 1 MHz carries it on to 222.827 degrees
+# at 1.2646 MHz (bisection on |T| = 1), so the margin is 42.827 degrees.
+file mkdir $base/right_half
+file copy {*}[glob $base/known/loop_*.dat] $base/right_half
+write_break $base/right_half common loop_pv.dat loop_pi.dat 1e4 {-1e4 -1e4 1e7 1e8} 1 0 {1e6}
+lassign [run $base/right_half] status figures
+check "right-half-plane poles: p1 common-mode crossover 1.2646 MHz" [near $figures cm_p1_crossover_mhz 1.2646 0.01]
+check "right-half-plane poles: p1 common-mode margin 42.827 degrees" [near $figures cm_p1_phase_margin_deg 42.827 0.5]
 
 # missing and garbled input
 file mkdir $base/missing
