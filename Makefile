@@ -37,7 +37,7 @@ lock:
 # ranges, outside CI; the whole stage at three of them. Run with make -j 4.
 # Every run is kept, misses too, and doc/crossings.rst is written from them.
 CROSSINGS := fast_hot_low fast_cold typical_hot slow_passives_low fast_passives_high
-CROSSING_BENCHES := startup switches sequence loop transfer noise comparator comparator_ready
+CROSSING_BENCHES := startup switches sequence loop transfer hold noise comparator comparator_ready
 STAGE_CROSSINGS := fast_hot_low slow_passives_low typical_hot
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner)/done)) \
 	$(foreach corner,$(STAGE_CROSSINGS),build/crossings/stage/$(corner)/done)

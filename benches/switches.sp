@@ -8,15 +8,15 @@ SICARD switch on-resistance
 * ron_refp_ohm and ron_refn_ohm 1000. With the 125 fF half unit tau is
 *   0.125 ns, a twentieth of the 2.5 ns loop time constant, so the DAC step
 *   stretches residue settling by about 5 percent.
-* ron_reset_ohm 1000. The side's 1 pF through it gives 1 ns, half of the
-*   2 ns that p1 allows. The other half is for the sampling switches and
-*   the source of vcm_in.
-* ron_feedback_ohm 300 at slow_cold. With Cf (250 fF) the pole is at
-*   2.1 GHz, 15 times the fastest loop crossover (130 MHz). The hv switch
-*   is worse hot, but the crossover is lower there.
-* ron_shift_amp_ohm and ron_shift_gate_ohm 1500. The 2 pF level-shift
-*   capacitor is reset through both in p1, so tau stays under 3 ns and
-*   eight of them fit in p1.
+* ron_reset_ohm 1000. The side's 1.74 pF through it gives 1.7 ns, so the
+*   summing node settles many times over within p1.
+* ron_feedback_ohm 300 at slow_cold. With Cf (436 fF) the pole is at
+*   1.2 GHz, eight times the fastest loop crossover (147 MHz at fast_hot).
+*   The hv switch is worse hot, but the crossover is lower there.
+* ron_shift_amp_ohm and ron_shift_gate_ohm 1500. The 6 pF level-shift
+*   capacitor is reset through both in p1 with tau under 18 ns. In steady
+*   state the reset corrects only the few mV that a cycle leaves, and the
+*   stage bench shows no memory from cycle to cycle.
 * ron_fold_short_ohm and ron_top_short_ohm 2000. Each equalizes a pair of
 *   nodes of about 0.3 pF within 1 ns of the hold.
 * ron_miller_short_ohm 3000. With the outputs held together the Miller
@@ -28,8 +28,9 @@ SICARD switch on-resistance
 * ron_comparator_bottom_ohm 1500. The eight input units (50 fF) reach vss
 *   with tau of 75 ps, three of them within 0.25 ns of p2, well before the
 *   preamp has integrated its input.
-* ron_cmfb_ohm 20000. A 50 fF refresh capacitor settles with tau under
-*   1 ns over 0.2 to 1.0 V, the range of the amplifier outputs.
+* ron_cmfb_ohm 20000. The sense node is reset through it and 62 k in
+*   series, about 30 ns. It corrects only the few mV between cmref and vamp
+*   each cycle.
 
 .include ../circuits/bootstrap_switch.sp
 .include ../circuits/ota.sp

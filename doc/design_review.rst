@@ -92,9 +92,10 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
      - With vamp at 0.45 vdd the amplifier's low swing falls below the 0.12 V
        its driver needs at slow_cold.
      - minor
-     - vamp at 0.49 vdd and no follower over-range.
-     - covered when the corners are closed: a closed-loop dc transfer at
-       slow_cold over the full range (listed as pending).
+     - vamp at 0.476 vdd and no follower over-range.
+     - transfer bench at every corner: the amplifier output extremes
+       against the second stage's headroom and the loop gain at both ends
+       of the range, as project rows.
    * - 9
      - A 32-cycle stage transient at reltol 1e-4 costs 5 to 25 minutes a
        corner, so four corners and an extracted repeat overrun the CI aim.
@@ -135,7 +136,8 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
 
 A second review measured the first cut at its corners, from a clean-clone
 run, its stage waveforms and its stored operating points. Its cases follow
-as rows 12 to 19.
+as rows 12 to 19. The figures in the last column are from ``signoff run
+signoff/sicard.toml`` at commit efab21e, with the core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -146,6 +148,34 @@ as rows 12 to 19.
      - Severity
      - Fix
      - Test or run
+   * - 12
+     - fast_hot gain. The nmos cascode of the first stage kept 0.14 to
+       0.16 V at fast_hot, between a weak diode that lifted its gate and an
+       nmos second stage that pulled the first-stage output down, so the
+       loop gain fell to 43 dB and the residue error to 3.68 mV, all of it
+       gain error.
+     - fatal
+     - Boosted nmos cascodes hold each folding node one Vgs above vss, an hv
+       diode sets the pmos cascode gate, and pmos drivers in the second
+       stage hold the first-stage outputs one Vsg below vdd.
+     - transfer bench: the saturation margin of every current source and
+       cascode of the ota at both ends of the residue range, at every
+       corner (project row, at least 50 mV; 51.6 mV at worst, fast_hot), and
+       the loop gain there (at least 60 dB; 63.4 dB at worst, slow_hot).
+       loop bench: dc_loop_gain_db at least 54 dB (67.0 to 71.9 dB).
+   * - 13
+     - The CMFB did not hold the level when hot. The sense node sat 158 to
+       165 mV above its reference at slow_hot, because the degenerated
+       error pair set the whole top current, so every mirror ratio error
+       became a common-mode offset. held_cmfb compared two runs of the same
+       circuit and passed the wrong level.
+     - serious
+     - Most of the top current is fixed. A fast error pair sets 40 uA and a
+       slow pair integrates the remaining error and trims the top sources,
+       so no ratio error is left at dc.
+     - transfer bench: the output common mode against cmref over the whole
+       range, project row at most 20 mV (4.97 to 12.2 mV); stage bench:
+       cm_settling at every corner.
    * - 14
      - A comparator can raise ready before it has decided. Both latch sides
        rise together to about 0.7 V before they part, above the threshold
@@ -174,6 +204,18 @@ as rows 12 to 19.
      - sequence bench, project rows on the kit's ratings for every lv and
        hv terminal pair (lv 1.65 V and 1.5 V drain to source, hv 3.3 V and
        3.6 V drain to source), vddh first and vdd first, every corner.
+   * - 16
+     - Inner against replica follower mismatch was not budgeted and nothing
+       measured it. Each multi-finger follower had one mismatch draw, and
+       the pair gave 24 mV at 3 sigma on the differential residue.
+     - serious
+     - Every follower and sink finger is its own instance, interdigitated
+       1:2 in the layout, and the followers are 0.7 um long so that the
+       slope error, which the loop cannot see, fits the residue budget.
+       The offset limit (20 mV) comes from the next stage's range and the
+       slope limit (0.04 %) from the residue budget.
+     - follower_match bench, 30 samples at typical and fast_hot: offset and
+       slope, differential and a side, as project rows.
    * - 17
      - Benches that flatter. The loop bench loaded each replica output
        through an lv NMOS on vdd, nearly off at slow_cold, took its held
@@ -194,3 +236,80 @@ as rows 12 to 19.
      - Every document says where the fault is caught (typical and
        slow_cold).
      - row 10 above.
+   * - 19
+     - The stage sequence stopped 40 mV short of the full-scale ends, where
+       the error grows, and a run at 22 other levels found 2.4 mV at
+       tt/105 C, 18.5 mV at ff/1.08 V/105 C and 45 mV at ss/1.08 V/105 C
+       with bcs passives, where the output common mode fell and outn
+       reached 0.29 V.
+     - serious
+     - The second stage was resized for the swing (drivers 70/0.25, hv
+       loads 720/0.8), its current now comes from a resistor so it rises at
+       low vdd, and the level-shift capacitor was doubled to 6 pF so that
+       the amplifier swings less. The stage sequence's inputs are +-0.499 V.
+     - stage bench at every corner and at three crossings; transfer bench
+       at every corner and at all five crossings (doc/crossings.rst).
+
+A third reading, by a reviewer new to the design, went over the boosted
+amplifier against the specification before the core was drawn. Its cases
+follow as rows 20 to 24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - At slow_hot the second stage kept only 32.9 mV (high end) and
+       36.6 mV (low end) of saturation margin at the ends of the residue
+       range.
+     - serious
+     - The drivers and loads were resized and the level-shift capacitor
+       doubled, as in row 19.
+     - transfer bench rows transfer_headroom_high and transfer_headroom_low
+       (at least 50 mV; 55.4 and 56.6 mV at slow_hot).
+   * - 21
+     - The boosters defeated the hold until ready. The fold short is far
+       weaker than a booster, so 88 % of the input current still reached
+       the first-stage outputs while the amplifier was held at slow_cold.
+     - serious
+     - From the end of p1 until ready the tail is tied to both folding
+       nodes, so the input pair has no drain-source voltage, and a
+       transmission gate shorts the first-stage outputs.
+     - hold bench: a full-scale wrong-sign input with ready 27.7 ns late,
+       project row at most 50 mV of differential output movement (2.4 to
+       28.2 mV over the corners).
+   * - 22
+     - The CMFB loop in p1, with the outputs tied to vamp, had 24 to 35
+       degrees, and no bench measured it.
+     - serious
+     - The sense node is reset to vamp through 62 k rather than directly,
+       so it keeps its capacitive divider in p1, and vamp's decoupling is
+       small so it follows the outputs.
+     - loop bench, p1 case: cm_p1_phase_margin_deg at least 45 (51.4 to
+       53.2 degrees). Its phase passes 180 degrees counter-clockwise at
+       slow_cold, which the loop post reads correctly since it takes the
+       margin as the angle from -1 at the crossing.
+   * - 23
+     - The drawn core was of an older netlist, and nothing was extracted
+       into the stage.
+     - serious
+     - layout/core.py reads every size from the circuit decks, and the core's
+       layout key in signoff/sicard.toml puts the extraction into every
+       bench with the core.
+     - ``signoff run signoff/core.toml`` (drc, lvs, pex, open-loop row and
+       the planted layout fault), and every core bench in
+       ``signoff run signoff/sicard.toml``.
+   * - 24
+     - The phase margin left too little room for the layout: 58.7 degrees
+       at fast_hot on the schematic, where extraction had cost 4 to 7
+       degrees before.
+     - minor
+     - The zero resistor went to 1.5 k and the Miller capacitors to
+       0.76 pF, and the second-stage drivers to 0.25 um, which lifts the
+       first-stage output pole.
+     - loop bench with the core extracted: 66.7 to 71.6 degrees.
