@@ -112,9 +112,11 @@ rhcn xdut.ampn cms 2G
 set num_threads=1
 
 * mid-p2 levels from the second clocked cycle, since the first starts with
-* the bootstrap capacitors empty
+* the bootstrap capacitors empty. A 100 ps step and 20 points a decade move
+* no figure by more than 0.1 degree or 0.01 mV against 50 ps and 40 points
+* (typical, extracted core) and save a fifth of the run.
 save v(sump) v(xdut.gatep) v(cms)
-tran 50p 90n
+tran 50p 90n 0 100p
 meas tran tsum find v(sump) at=87n
 meas tran tgate find v(xdut.gatep) at=87n
 meas tran tcms find v(cms) at=87n
@@ -146,24 +148,24 @@ set wr_singlescale
 set wr_vecnames
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = -0.5
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_dv.dat v(fbcp) v(fbcn) v(fbmp) v(fbmn)
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = -0.5
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_di.dat i(vbp) i(vbn)
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
 
 * common-mode loop at the CMFB line
 alter @vbc[acmag] = 1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_cv.dat v(cms) v(cmg)
 alter @vbc[acmag] = 0
 alter @ibc[acmag] = 1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_ci.dat i(vbc)
 alter @ibc[acmag] = 0
 
@@ -174,13 +176,13 @@ reset
 op
 alter @vbp[acmag] = 0.5
 alter @vbn[acmag] = -0.5
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_fv.dat v(fbcp) v(fbcn) v(fbmp) v(fbmn)
 alter @vbp[acmag] = 0
 alter @vbn[acmag] = 0
 alter @ibp[acmag] = 0.5
 alter @ibn[acmag] = -0.5
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_fi.dat i(vbp) i(vbn)
 alter @ibp[acmag] = 0
 alter @ibn[acmag] = 0
@@ -192,11 +194,11 @@ alterparam dacon=1
 reset
 op
 alter @vbc[acmag] = 1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_pv.dat v(cms) v(cmg)
 alter @vbc[acmag] = 0
 alter @ibc[acmag] = 1
-ac dec 40 1k 3g
+ac dec 20 1k 3g
 wrdata loop_pi.dat i(vbc)
 .endc
 .end

@@ -10,18 +10,19 @@ voltage is differential unless it says otherwise.
 Feedback factor and loop gain
 -----------------------------
 
-Each side has Cf = Cu = 250 fF and six half units of Cu/2, so the sampling
-capacitance is C_S = 4 Cu = 1.0 pF a side and the residue gain is exactly
-4. With at most C_P = 150 fF of parasitic capacitance on a summing node
-(input pair, switches and wire), the feedback factor is
+Each side has Cf = Cu = 436 fF and six half units of Cu/2 (12 um MIM
+squares, sized for matching below), so the sampling capacitance is
+C_S = 4 Cu = 1.74 pF a side and the residue gain is exactly 4. With about
+C_P = 300 fF of parasitic capacitance on a summing node (mostly the input
+pair's gates, 12 fF of it extracted wire), the feedback factor is
 
-    beta = Cu / (4 Cu + C_P) >= 0.217
+    beta = Cu / (4 Cu + C_P) = 0.21
 
 The loop does not close at the amplifier output. It passes the level shifter,
 whose gain is k_ls = C_ls / (C_ls + C_gate), and the inner hv follower, whose
-gain A_sf is only about 0.83 because the kit's hv NMOS has a large body
-factor and its bulk sits at vss. With C_ls = 2 pF and about 0.1 pF on the
-follower gates, k_ls is about 0.95, so
+gain A_sf is only 0.80 to 0.82 because the kit's hv NMOS has a large body
+factor and its bulk sits at vss. With C_ls = 6 pF and about 0.17 pF on the
+follower gates, k_ls is 0.97 (transfer bench), so
 
     f_c = beta * k_ls * A_sf * f_u = 0.17 * f_u
 
@@ -41,18 +42,18 @@ and the unity-gain frequency of the amplifier must be
 
 This is the settling bound of "A 10b 100MS/s 4.5mW Pipelined ADC with a Time
 Sharing Technique", equation 1, with C_C / (beta k_ls A_sf) in place of C_L.
-With Miller compensation f_u = g_m1 / (2 pi C_C). We pick C_C = 0.68 pF a
+With Miller compensation f_u = g_m1 / (2 pi C_C). We pick C_C = 0.76 pF a
 side (it also sets the amplifier noise below), so
 
-    g_m1 >= 2 pi * 380 MHz * 0.68 pF = 1.6 mS,  and we design for 2.5 mS
+    g_m1 >= 2 pi * 380 MHz * 0.76 pF = 1.8 mS,  and we design for 2.6 mS
 
 The margin covers the slow corners, where the follower current drops with the
 bias current and k_ls A_sf falls with it.
 
-At gm/Id of about 15 in the PMOS input pair (80/0.18) this is 175 uA a
-device. Each
-folding sink carries the whole tail (350 uA), so a cascode never cuts off
-when a full step steers the tail to one side. The first stage takes 0.7 mA.
+At gm/Id of about 15 in the PMOS input pair (120/0.18) this is 180 uA a
+device. Each folding sink carries 340 uA, 94 % of the tail, so a cascode
+cuts off only when a full step steers nearly the whole tail to one side.
+The first stage takes 0.7 mA.
 
 Finite gain
 -----------
@@ -61,10 +62,15 @@ A static loop gain T leaves a relative error of 1/T. For 1.0 mV at the
 largest residue (0.5 V) we need T >= 500 (54 dB) at the output extremes, so
 the amplifier needs
 
-    A0 >= 500 / 0.17 = 2900 (69 dB) at +-0.33 V per side on its outputs
+    A0 >= 500 / 0.17 = 2900 (69 dB) at +-0.32 V per side on its outputs
 
 The output swing is larger than the follower swing by 1 / (k_ls A_sf) = 1.27,
 so the second stage must keep its gain at +-0.32 V around its common mode.
+The kit's lv NMOS has an intrinsic gain of only 15 to 30, so the NMOS
+cascodes of the first stage are boosted, and the second stage has PMOS
+drivers and hv NMOS loads. The transfer bench holds every current source and
+cascode of the amplifier at least 50 mV out of triode at both ends of the
+range, and the loop gain there at 60 dB or more.
 
 Residue error parts
 -------------------
@@ -92,20 +98,21 @@ of 8. Referred to the input:
 ==================================  ===============================================  =========
 Part                                Expression                                       Value
 ==================================  ===============================================  =========
-sampling (both sides)               2 kT / C_S                                       102 uV
-amplifier in the amplify phase      kT gamma alpha k_ls A_sf / (8 beta C_C), with    115 uV
+sampling (both sides)               2 kT / C_S                                        77 uV
+amplifier in the amplify phase      kT gamma alpha k_ls A_sf / (8 beta C_C), with    113 uV
                                     gamma alpha <= 4
 inner and replica followers         2 kT gamma / (16 C_L), and the inner follower    20 uV
                                     inside the loop
 reference and feedback switches     their 4kTR filtered by the loop                  20 uV
-total                                                                                160 uVrms
+total                                                                                140 uVrms
 ==================================  ===============================================  =========
 
 The specification's limit is 250 uVrms. The kT/C noise of the level-shift
 capacitor sits behind the amplifier gain and is corrected by the loop. The
-next stage's sampling noise belongs to that stage. C_S = 1 pF a side and
-C_C = 0.8 pF are therefore both set by noise as much as by matching and
-speed.
+next stage's sampling noise belongs to that stage. The noise bench reads
+103 to 173 uVrms over the corners with the core extracted (signoff run at
+commit efab21e), above this estimate mostly through the boosters and the
+second stage, which the table leaves out.
 
 Stability
 ---------
@@ -113,20 +120,23 @@ Stability
 ===================================  ==================================================================
 Item                                 Target
 ===================================  ==================================================================
-loop crossover                       64 MHz at the slowest corner, at most 130 MHz at the fastest
-phase margin                         60 degrees designed, 55 binding (the specification's row)
+loop crossover                       75 MHz at the slowest corner (a project row), 150 MHz at the fastest
+phase margin                         62 degrees on the schematic, 55 binding (the specification's row)
 second-stage pole                    4 x crossover with C_ls, both follower gates and the hv switches as
                                      load, or cancelled by the nulling resistor (R_z about 1/g_m2)
-inner follower pole                  8 x crossover: g_m,inner >= 2.5 mS into 0.35 pF
-feedback switch pole                 15 x crossover: hv NMOS, R_on <= 300 ohm at slow_cold
-CMFB loop                            45 degrees or more, a project row
+inner follower pole                  8 x crossover: g_m,inner >= 2.5 mS into 0.35 pF (about 5 x at
+                                     fast_hot, where the crossover is highest)
+feedback switch pole                 8 x crossover: hv NMOS, R_on <= 300 ohm at slow_cold
+CMFB loop                            45 degrees or more in p2 and in p1, project rows
 ===================================  ==================================================================
 
 The CMFB loop runs from the amplifier outputs through the sense capacitors
-and a degenerated error pair to the first-stage top sources, and back through
-both stages. We keep its crossover near 60 MHz with the error pair degenerated
-and the diode at the top-source gates carrying 40 uA, so the pole at that gate
-lies about four times higher.
+and the fast error pair to 40 uA of the first-stage top current, and back
+through both stages. Its crossover sits at 29 to 50 MHz, and the pole at the
+error pair's diode, which carries the whole 40 uA through a short device,
+lies far above it. The slow trim path adds a zero near 2 MHz. In p1 the
+outputs are tied to vamp, and the sense node is reset to vamp through 62 k,
+so it keeps its capacitive divider and the p1 loop crosses near the p2 one.
 
 Power at typical
 ----------------
@@ -151,9 +161,9 @@ Headroom at slow_cold
 Node                           Level                                Reason
 =============================  ===================================  ===========================================
 summing node, vcm_in           0.21 vdd (0.23 to 0.28 V)            PMOS input pair and tail need about 0.85 V
-folding node                   about 0.25 V                         sink and cascode each keep about 0.25 V
-first-stage output             0.5 to 0.6 V                         gate of the NMOS second stage
-amplifier output               0.49 vdd +- 0.33 V                   +-0.25 V at the follower through 0.95 x 0.83
+folding node                   0.31 to 0.35 V                       one booster Vgs; the sink keeps it all
+first-stage output             one PMOS Vsg below vdd               gate of the PMOS second-stage driver
+amplifier output               0.476 vdd +- 0.32 V                  +-0.25 V at the follower through 0.97 x 0.81
 follower gate                  vcm + Vgs +- 0.25 V, below 2.1 V     the hv transmission gate passes it
 follower outputs               0.6 +- 0.25 V                        hv sink keeps 0.2 V
 any switch at 0.4 to 0.8 V     hv NMOS on a vddh phase, bootstrapped gate, or a level at refp, refn or a rail

@@ -28,43 +28,59 @@ what went wrong on the way in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire
-loads); nothing is drawn or extracted yet and no figure comes from a model.
-Each was printed by the named bench of `signoff/sicard.toml` at the corner of
-its column, run by `signoff sim` on the commit that the README describes.
+The core (amplifier, level shifters and followers) is drawn and extracted,
+and every bench with the core simulates its capacitance-only extraction. The
+other blocks are simulated from their SPICE netlists. The extracted figures
+were printed by `signoff run signoff/sicard.toml` at commit efab21e; the
+schematic figures by `signoff sim` of the same benches on the amplifier's
+final netlist (commit 085eaad, identical circuits) before the layout key was
+set. signoff labels a row "met on the schematic" whenever a cell of the bench
+has no layout, so the status lines say so for the extracted core too.
 
-| Row | Limit | typical | slow_cold | slow_hot | fast_hot | Bench |
-|---|---|---|---|---|---|---|
-| Residue error, replica output into 3 pF | 2 mV | 0.90 | 0.57 | 0.78 | **3.68** | stage |
-| Power from both rails at 20 MS/s | 12 mW | 7.61 | | | | stage |
-| Phase margin, switches and both followers in the loop | 55 deg | 73.1 | 75.3 | 71.3 | 68.4 | loop |
-| Loop crossover (project) | 64 MHz | 84.1 | 69.5 | 64.9 | 96.5 | loop |
-| Loop gain at 1 kHz | | 56.6 dB | 59.8 dB | 50.1 dB | 43.0 dB | loop |
-| CMFB margin at the CMFB line (project) | 45 deg | 50.7 | 50.6 | 53.7 | 49.2 | loop |
-| Bias start-up after the 10 us ramp | 1 us | 0 | 0 | 0 | 0 | startup |
-| Comparator offset, 3 sigma of 30 samples | 45 mV | 28.5 | 27.2 | 27.7 | 36.7 | comparator |
-| Input-referred noise (estimate) | 250 uV | 163 | 106 | 182 | 208 | noise |
-| Output common mode still moving in the last 4 ns (project) | 2 mV | 0.30 | 0.19 | **8.23** | 0.42 | stage |
-| Worst lv drain-source in the stage (project) | 1.5 V | 1.47 | 1.44 | 1.36 | 1.48 | stage |
-| Worst hv gate-source in the stage (project) | 3.3 V | 3.00 | 2.76 | 2.65 | 3.25 | stage |
+| Row | Limit | Netlist | typical | slow_cold | slow_hot | fast_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| Residue error, replica output into 3 pF | 2 mV | extracted | 0.22 | 0.22 | 0.29 | 0.32 | stage |
+| | | schematic | 0.19 | | 0.25 | 0.33 | stage |
+| Power from both rails at 20 MS/s | 12 mW | extracted | 7.74 | | | | stage |
+| Phase margin, switches and both followers in the loop | 55 deg | extracted | 70.7 | 71.6 | 66.8 | 66.7 | loop |
+| | | schematic | 74.3 | 75.1 | 70.4 | 70.5 | loop |
+| Loop crossover (project) | 75 MHz | extracted | 120 | 95.0 | 87.8 | 147 | loop |
+| Loop gain at 1 kHz (project) | 54 dB | extracted | 70.6 | 71.9 | 68.0 | 67.0 | loop |
+| CMFB margin in p2 (project) | 45 deg | extracted | 59.1 | 59.5 | 58.6 | 58.1 | loop |
+| CMFB margin in p1 (project) | 45 deg | extracted | 52.6 | 53.0 | 53.2 | 51.4 | loop |
+| Bias start-up after the 10 us ramp | 1 us | | 0 | 0 | 0 | 0 | startup |
+| Comparator offset, 3 sigma of 30 samples, +-5/8 class | 45 mV | | 31.7 | | | | comparator |
+| Comparator offset, +-1/8 and +-3/8 classes (project) | 45 mV | | 21.1 | | | 35.3 | comparator |
+| Input-referred noise (estimate) | 250 uV | extracted | 146 | 103 | 154 | 173 | noise |
+| Output common mode moving in the last 4 ns (project) | 2 mV | extracted | 0.54 | 1.79 | 1.07 | 1.09 | stage |
+| Amplifier output moving before a late ready (project) | 50 mV | extracted | 2.4 | 28.2 | 19.2 | 5.2 | hold |
+| Saturation margin of the ota at the range ends (project) | 50 mV | extracted | 103 | 56.7 | 55.4 | 51.6 | transfer |
+| Worst lv drain-source in the stage (project) | 1.5 V | extracted | 1.480 | 1.465 | 1.410 | 1.492 | stage |
+| Worst hv gate-source in the stage (project) | 3.3 V | extracted | 2.95 | 2.71 | 2.76 | 3.25 | stage |
 
-The figures in bold miss their limit and stand in the pending list. The
-stage bench runs eleven cycles of 50 ns: one warm-up cycle, then each D from
--3 to 3, steps between the full-scale ends and a level just above +5/8 Vref,
-judged against the stage's own D just before p2 falls. All ten decisions are
-right at every corner. Every switch class's on-resistance (switches bench)
-and the rail sequencing with either rail first (sequence bench, worst lv pair
-1.43 V, follower outputs at most 0.85 V) meet the project's rows at all four
-corners.
+The stage bench runs eleven cycles of 50 ns: one warm-up cycle, then each D
+from -3 to 3, steps between the full-scale ends (+-0.499 V) and a level just
+above +5/8 Vref, judged against the stage's own D just before p2 falls. All
+ten decisions are right at every corner. Every switch class's on-resistance
+(switches bench), the rail sequencing with either rail first (sequence
+bench), the mismatch rows of the followers, the MDAC capacitors and the
+amplifier offset, and the comparators' ready against their decision meet the
+project's rows; signoff/sicard.toml holds every row with its limit.
 
-What is not met yet, and every part not built yet, is listed with its reason
-in [signoff/pending](signoff/pending), which CI prints.
+The crossings of the specification's ranges are in
+[doc/crossings.rst](doc/crossings.rst), and the drawn core in
+[doc/layout.rst](doc/layout.rst). What is not met yet, and every part not
+built yet, is listed with its reason in [signoff/pending](signoff/pending),
+which CI prints.
 
 ## Use
 
 ```
-make sim      # the stage at typical, residue cycle by cycle
-make check    # what CI runs: the project's own tests, then signoff
+make sim        # the stage at typical, residue cycle by cycle
+make layout     # the core's GDS, build/layout/core.gds
+make plot       # doc/core_layout.png from that GDS
+make check      # what CI runs: the project's own tests, the layout, then signoff
+make crossings  # each block's bench at the crossings, outside CI (make -j 5)
 ```
 
 `make sim CORNER=slow_cold` runs another corner.
@@ -78,13 +94,14 @@ The project needs:
   pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (its PSP models
   through OSDI).
+- KLayout's Python module, with the kit's PCell library, for layout/core.py
+  (`$PYTHON_EXE`).
 - tclsh 8.6 for the benches' posts and the tests.
 
-`.ci/run` installs what it can (tcl, make and patch from Debian) and stops
-with a message when ngspice, signoff or the kit is missing.
+`.ci/run` installs what it can (tcl, make and patch from Debian, and the
+klayout module from PyPI when it is missing) and stops with a message when
+ngspice, signoff or the kit is missing.
 
 ## Run time
 
-The typical stage deck (eleven cycles, about 850 MOS devices) takes 6.1
-minutes of CPU on one thread of a 2.0 GHz Xeon; the whole of CI took
-about 7 minutes of wall time on 8 cores (397 s for `.ci/run` on a clean clone).
+RUNTIME_PLACEHOLDER
