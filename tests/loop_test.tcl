@@ -146,17 +146,18 @@ file copy {*}[glob $base/known/loop_*.dat] $base/missing_p1
 file delete $base/missing_p1/loop_pi.dat
 lassign [run $base/missing_p1] status figures
 check "missing p1 current file: fails" [expr {$status != 0 && [dict size $figures] == 0}]
-file copy $base/known $base/garbled
-set channel [open $base/garbled/loop_ci.dat a]
-puts $channel "3.1e9 0.1 zero"
-close $channel
-lassign [run $base/garbled] status figures
+# a copy of the known case with one bad line appended to one file
+proc garbled {folder file line} {
+    global base
+    file copy $base/known $base/$folder
+    set channel [open $base/$folder/$file a]
+    puts $channel $line
+    close $channel
+    run $base/$folder
+}
+lassign [garbled garbled loop_ci.dat "3.1e9 0.1 zero"] status figures
 check "garbled number: fails" [expr {$status != 0 && [dict size $figures] == 0}]
-file copy $base/known $base/garbled_p1
-set channel [open $base/garbled_p1/loop_pv.dat a]
-puts $channel "3.1e9 0.1"
-close $channel
-lassign [run $base/garbled_p1] status figures
+lassign [garbled garbled_p1 loop_pv.dat "3.1e9 0.1"] status figures
 check "short p1 row: fails" [expr {$status != 0 && [dict size $figures] == 0}]
 file copy $base/known $base/shifted
 set channel [open $base/shifted/loop_di.dat]
