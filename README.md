@@ -35,7 +35,10 @@ were printed by `signoff run signoff/sicard.toml` at commit efab21e; the
 schematic figures by `signoff sim` of the same benches on the amplifier's
 final netlist (commit 085eaad, identical circuits) before the layout key was
 set. signoff labels a row "met on the schematic" whenever a cell of the bench
-has no layout, so the status lines say so for the extracted core too.
+has no layout, so the status lines say so for the extracted core too. The
+p1 CMFB margin at slow_cold is that run's own data read again by the loop
+post of commit 0fd6677, whose first version read it as 412.96 degrees (see
+doc/design_notes.rst).
 
 | Row | Limit | Netlist | typical | slow_cold | slow_hot | fast_hot | Bench |
 |---|---|---|---|---|---|---|---|
