@@ -66,21 +66,27 @@ netlist. Every bench of signoff/sicard.toml with the core simulates the
 same extraction. The planted fault in tests/faults moves one finger pair of
 the common-centroid input pair to the other side, and LVS catches it.
 
-The wired nodes that cost phase margin carry the following extracted
-capacitance a side (all wiring capacitance on the net, to ground and to other
-nets, from the extraction of ``signoff run signoff/core.toml``).
+The wired nodes that cost phase margin carry the following extracted wiring
+capacitance a side (all wiring capacitance on the net, to ground and to
+other nets), read from the extracted core of ``signoff run
+signoff/sicard.toml`` at commit efab21e. The core is 176.7 x 301.3 um and
+carries 2.46 pF of wiring capacitance in all.
 
 ===================================  =========
 Node                                 fF a side
 ===================================  =========
 summing node (sump, sumn)            12
-folding node                         54
+folding node                         68
 first-stage output (out1n, out1p)    92
-amplifier output (ampp, ampn)        85
-follower gate                        49
+amplifier output (ampp, ampn)        131
+follower gate                        54
 feedback plate (fbp, fbn)            24
 ===================================  =========
 
-The first-stage output is the largest. Most of it is the coupling between
-the drain and source strips of the 76-finger pmos cascode xm7 (about 35 fF),
-which a smaller cascode would cut only at the cost of its saturation voltage.
+The amplifier output is the largest, because it runs to the bottom plate of
+the 6 pF level-shift capacitor, the Miller resistor and the sense capacitor
+in three rows. Most of the first-stage output is the coupling between the
+drain and source strips of the 76-finger pmos cascode xm7 (about 35 fF),
+which a smaller cascode would cut only at the cost of its saturation
+voltage. With the extraction the differential phase margin falls by 3.5 to
+3.8 degrees against the schematic (loop bench, four corners).
