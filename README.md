@@ -71,7 +71,11 @@ amplifier offset, and the comparators' ready against their decision meet the
 project's rows; signoff/sicard.toml holds every row with its limit.
 
 The crossings of the specification's ranges are in
-[doc/crossings.rst](doc/crossings.rst), and the drawn core in
+[doc/crossings.rst](doc/crossings.rst) (`make crossings`, core extracted).
+The whole stage meets the residue at the three crossings where it runs
+(0.28 to 0.46 mV), while the transfer rows at 1.08 V and 105 C, the hold row
+at ss, 1.08 V, 105 C and the loop bench's held levels at two ff crossings at 105 C miss
+there and are listed as pending. The drawn core is in
 [doc/layout.rst](doc/layout.rst). What is not met yet, and every part not
 built yet, is listed with its reason in [signoff/pending](signoff/pending),
 which CI prints.
