@@ -22,7 +22,8 @@ The loop does not close at the amplifier output. It passes the level shifter,
 whose gain is k_ls = C_ls / (C_ls + C_gate), and the inner hv follower, whose
 gain A_sf is only 0.80 to 0.82 because the kit's hv NMOS has a large body
 factor and its bulk sits at vss. With C_ls = 6 pF and about 0.17 pF on the
-follower gates, k_ls is 0.97 (transfer bench), so
+follower gates, k_ls is 0.97 (transfer bench, four corners, extracted core,
+signoff run at commit efab21e), so
 
     f_c = beta * k_ls * A_sf * f_u = 0.17 * f_u
 
