@@ -115,9 +115,9 @@ The typical stage deck (eleven cycles, the core extracted) takes 838 s of
 CPU on one thread of this machine's 2.0 GHz Xeon (`signoff sim -j 1
 signoff/sicard.toml stage --corner typical` at commit 60ea404), against
 about 8 minutes with the schematic core. `.ci/run` on a clean clone of
-commit a3f6734 passed in 1243 s of wall time on 8 cores and used 9221 s
-(154 minutes) of CPU, of which the first three minutes shared the machine
-with two comparator runs of `make crossings`. That is over the project's aim
+commit 1fe5025 passed in 1331 s of wall time on 8 cores and used 9826 s
+(164 minutes) of CPU (an earlier clean-clone run of a3f6734 took 1243 s and
+9221 s). That is over the project's aim
 of 100 CPU minutes for CI. Most of it is the stage bench at four corners
 with the extracted core (about 14 minutes each), the rail-sequencing bench
 (two 30 us transients a corner) and the loop bench; the next steps are a
