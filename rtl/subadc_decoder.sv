@@ -1,0 +1,24 @@
+// Sub-ADC decoder: comparator decisions to DAC half-unit lines
+//
+// Half unit i of the MDAC follows comparator i: it goes to refp when the
+// comparator decided high and to refn otherwise. No line moves until every
+// comparator is ready, or until the timeout (the p2 edge through the stage's
+// fixed delay) has passed, so the loop never runs on a partial code. A
+// comparator still undecided at the timeout reads low.
+module subadc_decoder (
+    input  logic       p2,
+    input  logic       late,
+    input  logic [5:0] t,
+    input  logic [5:0] ready_in,
+    output logic [5:0] up,
+    output logic [5:0] dn,
+    output logic [5:0] decided,
+    output logic       ready
+);
+
+    assign decided = t & ready_in;
+    assign ready = p2 & ((&ready_in) | late);
+    assign up = {6{ready}} & decided;
+    assign dn = {6{ready}} & ~decided;
+
+endmodule
