@@ -19,9 +19,12 @@ check: test layout signoff
 test:
 	tclsh tests/run.tcl
 
-# the drawn core, from the kit's PCells
+# the drawn core, from the kit's PCells, and its extraction with the
+# parallel fingers merged, which the stage's benches simulate
 layout:
 	$(PYTHON) layout/core.py build/layout/core.gds
+	$(SIGNOFF) extract signoff/core.toml core
+	tclsh layout/reduce.tcl build/extracted/core.spice build/layout/core_reduced.spice
 
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
