@@ -26,7 +26,7 @@ module stage_logic #(
     logic [2:0] count;
 
     subadc_decoder decoder (
-        .p2, .late, .t, .ready_in, .up, .dn, .decided, .ready
+        .rst_n, .p2, .late, .t, .ready_in, .up, .dn, .decided, .ready
     );
 
     always_comb begin

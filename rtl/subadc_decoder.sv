@@ -4,8 +4,9 @@
 // comparator decided high and to refn otherwise. No line moves until every
 // comparator is ready, or until the timeout (the p2 edge through the stage's
 // fixed delay) has passed, so the loop never runs on a partial code. A
-// comparator still undecided at the timeout reads low.
+// comparator still undecided at the timeout reads low for the rest of p2.
 module subadc_decoder (
+    input  logic       rst_n,
     input  logic       p2,
     input  logic       late,
     input  logic [5:0] t,
@@ -16,7 +17,17 @@ module subadc_decoder (
     output logic       ready
 );
 
-    assign decided = t & ready_in;
+    logic [5:0] missed;
+
+    // A comparator that decides after the timeout must not move its line a
+    // second time, so this latch closes on late and holds the comparators
+    // that were not ready by then. Reset clears the hold.
+    always_latch begin
+        if (!rst_n) missed = '0;
+        else if (!late) missed = ~ready_in;
+    end
+
+    assign decided = t & ready_in & ~missed;
     assign ready = p2 & ((&ready_in) | late);
     assign up = {6{ready}} & decided;
     assign dn = {6{ready}} & ~decided;
