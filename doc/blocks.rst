@@ -138,3 +138,67 @@ vddoff     vss while vdd is up; three hv Vgs (1.5 to 2.5 V) while vdd is
            absent, which keeps the hv mirror running and turns on the level
            shifters' keepers, so the follower gates sit on vgb
 =========  ==================================================================
+
+Stage logic
+-----------
+
+The stage logic in ``rtl/`` is the sub-ADC decoder with the D register and
+the digital correction, in synthesisable SystemVerilog (top ``stage_logic``,
+with ``subadc_decoder`` and ``correction``). Its bit i stands for comparator
+i + 1 of the netlists, so ``t[0]`` is t1 at -5/8 of Vref and ``t[5]`` is t6
+at +5/8.
+
+============  ===  =====  ==========================================================
+Port          Dir  Width  Meaning
+============  ===  =====  ==========================================================
+clk           in   1      conversion clock, rises on the falling edge of p2
+rst_n         in   1      asynchronous reset, active low
+p2            in   1      amplify phase
+late          in   1      timeout: p2 through the stage's fixed delay (1.8 ns at typical)
+t             in   6      comparator decisions, valid once the matching ready_in is high
+ready_in      in   6      comparator i has decided; low through p1
+backend_code  in   8      backend code B of the previous sample
+up, dn        out  6      half unit i to refp (up) or refn (dn) on the positive side
+ready         out  1      p2 and either all six ready_in or late
+code          out  3      registered D + 3 of the last sample
+word          out  10     corrected output word, 128 (D + 3) + B
+============  ===  =====  ==========================================================
+
+The DAC path is combinational. Through p1 and from the rise of p2 until
+ready, every line is low and the amplifier is held. When the last comparator
+becomes ready, or at the timeout if one is still undecided, ready rises and
+each half unit takes its line at once: up when its comparator decided high,
+dn otherwise. Up and dn are never high together. All lines fall with p2.
+
+A comparator that is not ready at the timeout reads low for the rest of p2,
+even if it decides later. A latch that closes on late holds which comparators
+were not ready at that moment, so no line moves twice in one amplify phase
+and the registered code always matches the levels that the DAC took. The
+redundancy of the stage covers such a late comparator, since only one whose
+input lies near its threshold is slow.
+
+============  ========  ==========  ================================================
+Register      Clock     Reset       Content
+============  ========  ==========  ================================================
+missed        late low  0           comparators not ready when late rose (a latch)
+code          clk       0           number of comparators decided high, D + 3
+word          clk       0           128 code + backend_code, one clk edge later
+============  ========  ==========  ================================================
+
+The backend takes its code from the residue on the same p2 edge that
+registers D, and the word pairs the two one clk edge later
+(``BACKEND_LATENCY`` = 1). The word therefore spans 0 to 1023 with no
+clipping. For example, at an input of 0.2 V the comparators up to +3/8 of
+Vref decide high, so D = 2 and the residue is 4 x 0.2 - 2 x 0.5 = -0.2 V.
+The backend gives B = 76 and the word is 128 x 5 + 76 = 716, which is
+0.7 x 1024 truncated.
+
+The logic bench (``benches/logic.tcl``) builds a Verilator testbench around
+the stage model, its backend and ``stage_logic``. It runs 1440 cycles, which
+cover every D, both full-scale ends, both sides of each threshold, comparators
+held late by the bench and two resets in mid-run. It checks the lines against
+ready and the model's decisions and checks every word against its own
+computation and against the input, then prints ``failures``. The same bench
+runs the reset test in Icarus, which starts each of eight input vectors from
+an unknown state, asserts reset and prints ``unknown_outputs``, the number of
+output bits left at x or z.
