@@ -177,18 +177,18 @@ and the registered code always matches the levels that the DAC took. The
 redundancy of the stage covers such a late comparator, since only one whose
 input lies near its threshold is slow.
 
-============  ========  ==========  ================================================
-Register      Clock     Reset       Content
-============  ========  ==========  ================================================
-missed        late low  0           comparators not ready when late rose (a latch)
-code          clk       0           number of comparators decided high, D + 3
-word          clk       0           128 code + backend_code, one clk edge later
-============  ========  ==========  ================================================
+============  ==============  ======  ==============================================
+Register      Clock           Reset   Content
+============  ==============  ======  ==============================================
+missed        late, open low  0       comparators not ready when late rose (a latch)
+code          clk             0       number of comparators decided high, D + 3
+word          clk             0       128 code + backend_code, one clk edge later
+============  ==============  ======  ==============================================
 
 The backend takes its code from the residue on the same p2 edge that
 registers D, and the word pairs the two one clk edge later
-(``BACKEND_LATENCY`` = 1). The word therefore spans 0 to 1023 with no
-clipping. For example, at an input of 0.2 V the comparators up to +3/8 of
+(``BACKEND_LATENCY`` = 1). With D + 3 from 0 to 6 and B from 0 to 255 the
+word spans 0 to 1023, so the redundancy needs no clipping. For example, at an input of 0.2 V the comparators up to +3/8 of
 Vref decide high, so D = 2 and the residue is 4 x 0.2 - 2 x 0.5 = -0.2 V.
 The backend gives B = 76 and the word is 128 x 5 + 76 = 716, which is
 0.7 x 1024 truncated.
