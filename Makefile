@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test layout plot signoff lock crossings clean
+.PHONY: all sim check test layout plot signoff lock crossings flow clean
 
 all: check
 
@@ -32,6 +32,10 @@ signoff:
 
 lock:
 	$(SIGNOFF) lock
+
+# the stage logic through the stock OpenROAD flow, into build/flow
+flow:
+	tclsh flow/flow.tcl
 
 # Each block's shortest bench once at the crossings of the specification's
 # ranges, outside CI; the whole stage at three of them. Run with make -j 4.
