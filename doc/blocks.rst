@@ -138,3 +138,72 @@ vddoff     vss while vdd is up; three hv Vgs (1.5 to 2.5 V) while vdd is
            absent, which keeps the hv mirror running and turns on the level
            shifters' keepers, so the follower gates sit on vgb
 =========  ==================================================================
+
+Stage logic implementation
+--------------------------
+
+The stage logic (``rtl/stage_logic.sv`` with the decoder and the correction)
+is built on the kit's sg13g2 standard cells by the stock OpenROAD flow.
+``flow/flow.tcl`` runs it from synthesis to the final layout with
+``flow/config.mk`` and ``flow/stage_logic.sdc``, then times the routed layout
+again, one corner to an openroad session, and prints the three figures of
+the flow bench. ``make flow`` runs the same script alone into
+``build/flow``. The flow repairs setup and hold at the slow and fast corners
+together, with a 0.1 ns hold margin. Its own final report mixes the two
+corners in one session, which is why we time each of them on its own.
+
+Every time is counted from the rising edge of clk (50 ns), which is the
+falling edge of p2.
+
+==============  ==========================================  ==========================================
+Port            Constraint                                  Reason
+==============  ==========================================  ==========================================
+t, ready_in     arrive by 28 ns, held 1 ns past the edge    decided 0.5 to 3 ns after p2 rises at
+                                                            25 ns, reset when p1 rises
+p2, late        no register path                            reach only the DAC lines
+backend_code    0.3 to 10 ns                                launched by the next stage on clk
+rst_n           0.5 to 10 ns                                recovery and removal are checked
+code, word      10 ns before the next edge, 0.2 ns hold     registers on clk, 10 fF each
+up, dn, ready   2 ns from t, ready_in, p2 and late          MDAC switch drivers, 20 fF each
+==============  ==========================================  ==========================================
+
+A set_max_delay from an input port counts the port's input delay but not the
+edge of its clock. The inputs that reach the DAC lines are therefore referred
+to virtual clocks at their own edges (decision at 28 ns, amplify at 25 ns,
+amplify_late at 27 ns) with no delay, so the 2 ns bound holds the logic
+alone. For example, ready_in[0] to dn[1] takes 1.48 ns at the slow corner.
+Every figure carries a 5 % derate, early and late, on cells and nets. The
+kit's extraction rules hold one corner only, so we scale the extracted wire
+RC by 1.1 at the slow corner and by 0.9 at the fast one.
+
+======  ======================================  =============
+Corner  Liberty                                 Wire RC
+======  ======================================  =============
+slow    sg13g2_stdcell_slow_1p08V_125C          x 1.1
+fast    sg13g2_stdcell_fast_1p32V_m40C          x 0.9
+======  ======================================  =============
+
+The figures below were printed by
+``signoff sim signoff/sicard.toml flow --corner typical`` at commit fd8e6e9
+(setup_slack_ns = 0.520, hold_slack_ns = 0.128, route_violations = 0).
+
+=====================================  ============================================
+Result                                 Value
+=====================================  ============================================
+Die                                    97.3 x 97.3 um (the power ring's margin)
+Core                                   61.9 x 60.5 um, 50 % used after buffering
+Registers                              13 sg13g2_dfrbpq_1
+Logic gates                            52
+Buffers                                49 at the ports, 20 for hold, 2 for fanout
+Clock tree                             3 buffers and 1 dummy load
+Worst setup slack, slow                0.520 ns (ready_in[0] to dn[1])
+Worst setup slack, fast                1.412 ns
+Worst hold slack, slow                 0.214 ns
+Worst hold slack, fast                 0.128 ns (code[2] to word[9])
+Detailed routing violations            0, with 3025 um of wire
+Run time                               117 s wall, 145 s CPU on two cores
+=====================================  ============================================
+
+The bench figures are the worse of the two corners. The flow's ``make lvs``
+fails as installed and is not run, and the final GDS gets no DRC run beyond
+the router's own checks.
