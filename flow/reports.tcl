@@ -1,7 +1,4 @@
 # Reading of the flow's timing and routing reports
-#
-# Every proc raises an error on a missing file, a missing section or a line
-# that it can't parse, so a figure is never made up.
 
 namespace eval flow {}
 
