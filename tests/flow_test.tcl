@@ -35,20 +35,20 @@ foreach name {setup_slow_violated_first.rpt setup_slow_violated_last.rpt} {
 }
 
 # violations after the last iteration
-check "routing ends clean" [expr {[flow::route_violations [case route.log]] == 0}]
-check "routing leaves 4" [expr {[flow::route_violations [case route_left.log]] == 4}]
+check "routing ends clean" [expr {[flow::route_violations [case route.txt]] == 0}]
+check "routing leaves 4" [expr {[flow::route_violations [case route_left.txt]] == 4}]
 
 # figures, with the worse corner first and last
 set folder [reports_folder [file join $scratch met] \
     setup_slow.rpt setup_fast.rpt hold_slow.rpt hold_fast.rpt]
-set figures [flow::figures $folder [case route.log]]
+set figures [flow::figures $folder [case route.txt]]
 check "met: setup from slow" [expr {[dict get $figures setup_slack_ns] == 0.520}]
 check "met: hold from fast" [expr {[dict get $figures hold_slack_ns] == 0.128}]
 check "met: no violation" [expr {[dict get $figures route_violations] == 0}]
 
 set folder [reports_folder [file join $scratch swapped] \
     setup_slow.rpt setup_fast_low.rpt hold_slow_low.rpt hold_fast.rpt]
-set figures [flow::figures $folder [case route_left.log]]
+set figures [flow::figures $folder [case route_left.txt]]
 check "swapped: setup from fast" [expr {[dict get $figures setup_slack_ns] == -0.050}]
 check "swapped: hold from slow" [expr {[dict get $figures hold_slack_ns] == 0.020}]
 check "swapped: 4 violations" [expr {[dict get $figures route_violations] == 4}]
@@ -62,11 +62,11 @@ check "path without slack" [fails {flow::worst_slack [case truncated.rpt] slow m
 check "no corner header" [fails {flow::worst_slack [case no_header.rpt] slow max}]
 check "other corner" [fails {flow::worst_slack [case setup_fast.rpt] slow max}]
 check "hold read as setup" [fails {flow::worst_slack [case hold_slow.rpt] slow max}]
-check "missing routing log" [fails {flow::route_violations [case route_missing.log]}]
-check "routing not complete" [fails {flow::route_violations [case route_unfinished.log]}]
-check "garbled count" [fails {flow::route_violations [case route_garbled.log]}]
+check "missing routing log" [fails {flow::route_violations [case route_missing.txt]}]
+check "routing not complete" [fails {flow::route_violations [case route_unfinished.txt]}]
+check "garbled count" [fails {flow::route_violations [case route_garbled.txt]}]
 
 file delete [file join $scratch met hold_fast.rpt]
-check "figures without fast hold" [fails {flow::figures [file join $scratch met] [case route.log]}]
+check "figures without fast hold" [fails {flow::figures [file join $scratch met] [case route.txt]}]
 
 finish flow $scratch
