@@ -61,8 +61,9 @@ proc combine {tv ti} {
     div [sub [mul $tv $ti] {1 0}] [add [add $tv $ti] {2 0}]
 }
 
-# crossover in Hz, margin in degrees and low-frequency gain in dB
-proc margin {frequencies loop} {
+# crossover in Hz, margin in degrees and low-frequency gain in dB; with a
+# record path, also the loop's gain and phase (margin = phase + 180)
+proc margin {frequencies loop {record ""}} {
     set phases {}
     set previous {}
     foreach value $loop {
@@ -76,6 +77,13 @@ proc margin {frequencies loop} {
     }
     set gains [lmap value $loop { expr {20 * log10([magnitude $value])} }]
     if {[lindex $gains 0] <= 0} { fail "the loop gain is below 1 at the lowest frequency" }
+    if {$record ne ""} {
+        set channel [open $record w]
+        puts $channel "# frequency_hz gain_db phase_deg"
+        set turns [expr {360 * round([lindex $phases 0] / 360.0)}]
+        foreach f $frequencies g $gains p $phases { puts $channel [format "%.6g %.4f %.3f" $f $g [expr {$p - $turns}]] }
+        close $channel
+    }
 
     for {set k 1} {$k < [llength $loop]} {incr k} {
         set g0 [lindex $gains $k-1]
@@ -94,7 +102,7 @@ proc margin {frequencies loop} {
     fail "the loop gain never falls through 1"
 }
 
-proc differential {folder voltages currents} {
+proc differential {folder voltages currents {record ""}} {
     set v [read_complex [file join $folder $voltages] {v(fbcp) v(fbcn) v(fbmp) v(fbmn)}]
     set i [read_complex [file join $folder $currents] {i(vbp) i(vbn)}]
     if {[llength $v] != [llength $i]} { fail "$voltages and $currents differ in length" }
@@ -110,7 +118,7 @@ proc differential {folder voltages currents} {
         lappend frequencies $f
         lappend loop [combine $tv $ti]
     }
-    margin $frequencies $loop
+    margin $frequencies $loop $record
 }
 
 proc common {folder voltages currents} {
@@ -133,7 +141,7 @@ proc common {folder voltages currents} {
 
 set folder [run_folder]
 
-lassign [differential $folder loop_dv.dat loop_di.dat] crossing phase_margin gain
+lassign [differential $folder loop_dv.dat loop_di.dat [file join $folder loop_gain.dat]] crossing phase_margin gain
 lassign [common $folder loop_cv.dat loop_ci.dat] cm_crossing cm_margin cm_gain
 lassign [common $folder loop_pv.dat loop_pi.dat] sample_crossing sample_margin sample_gain
 lassign [differential $folder loop_fv.dat loop_fi.dat] float_crossing float_margin float_gain

@@ -107,6 +107,27 @@ check "known: an unstable loop reads -32.244 degrees" [near $figures floating_da
 check "known: p1 common-mode crossover 23.468 MHz" [near $figures cm_p1_crossover_mhz 23.468 0.1]
 check "known: p1 common-mode margin 45.297 degrees" [near $figures cm_p1_phase_margin_deg 45.297 0.3]
 
+# the differential loop's record: gain and phase (margin = phase + 180)
+proc record_rows {path} {
+    if {[catch {open $path} channel]} { return {} }
+    set rows [lmap line [split [read $channel] \n] {
+        if {[string match #* $line] || [string trim $line] eq ""} continue
+        set line
+    }]
+    close $channel
+    return $rows
+}
+set rows [record_rows $base/known/loop_gain.dat]
+check "known record: written" [expr {[llength $rows] > 100}]
+lassign [lindex $rows 0] f g p
+check "known record: 60 dB and -0.57 degrees at 1 kHz" [expr {abs($g - 60.0) < 0.01 && abs($p + 0.573) < 0.05}]
+set near_crossing 0
+foreach row $rows {
+    lassign $row f g p
+    if {abs($g) < 0.2 && abs($p + 180 - 72.436) < 1} { set near_crossing 1 }
+}
+check "known record: phase + 180 is the margin at the crossing" $near_crossing
+
 # the same loops the other way round: the unstable one at the main break
 write_break $base/unstable differential loop_dv.dat loop_di.dat 2000 {1e5 2e7 3e7}
 write_break $base/unstable common loop_cv.dat loop_ci.dat 94 {1e5 3e8} -1 1
