@@ -268,6 +268,13 @@ Detailed routing violations            0, with 3025 um of wire
 Run time                               117 s wall, 145 s CPU on two cores
 =====================================  ============================================
 
+The six ``missed`` latches (sg13g2_dlhq_1) take ready_in on the rise of
+late, which is no clock, so OpenSTA reports their gates as unclocked and
+leaves them untimed. That capture is asynchronous by design. A comparator
+that decides right at the timeout may be taken either way, and both codes are
+inside the stage's redundancy, because only a comparator whose input is near
+its threshold is that slow.
+
 The bench figures are the worse of the two corners. The flow's ``make lvs``
 fails as installed and is not run, and the final GDS gets no DRC run beyond
 the router's own checks.
