@@ -27,8 +27,9 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
        has decided. The DAC lines (one pair per half unit) move only on the
        AND of the six, gated by p2, through break-before-make drivers.
      - stage bench: cycle 4 follows D = -3 with an input of 0 and is judged
-       like every other cycle. The logic bench assertion comes with the
-       logic (listed as pending).
+       like every other cycle. logic bench: an assertion that no DAC line
+       rises while ready is low and that every line is low without ready
+       (row logic_bench, failures at most 0).
    * - 2
      - The amplifier was sized without the level shifter (0.9) and the hv
        follower (0.81) in the loop. At slow_hot the crossover falls to
@@ -102,8 +103,11 @@ bench of ``signoff/sicard.toml``; its figures are in the README.
      - minor
      - A 10-cycle worst-case sequence at every corner; long records belong
        to the model and to make targets.
-     - CPU time of the typical stage deck and the CI wall time are recorded
-       in the README.
+     - CPU time of the typical stage deck and the CI wall and CPU time are
+       recorded in the README. The 32-level record runs at typical only,
+       inside the model bench, as eight parallel runs of one thread.
+       The core's fingers are merged in its extraction, which halves the
+       extracted benches (design notes, Layout and run time).
    * - 10
      - The start-up figure passes a bias that never starts: if the loop sits
        in its zero-current state, its dead levels become its own final
