@@ -83,35 +83,35 @@ from the signoff tables of those runs and is not edited by hand.
    * - loop
      - Phase margin in the amplify configuration, switches and both followers in the loop
      - at least 55 deg
-     - 59.831
+     - 59.574
      - 72.793
      - 67.684
      - 55.384
-     - 77.871
+     - 78.348
    * - loop
      - Loop crossover, 64 MHz for 8 time constants in the amplify phase and room for the layout
      - at least 75 MHz
-     - 126.83
+     - 125.63
      - 164.85
      - 113.91
      - 116.05
-     - 112.29
+     - 108.91
    * - loop
      - Loop gain at 1 kHz, for 1 mV of gain error at a 0.5 V residue
      - at least 54 dB
-     - 64.784
+     - 64.428
      - 71.528
      - 67.998
      - 64.824
-     - 69.725
+     - 69.445
    * - loop
      - CMFB loop margin, broken at the CMFB line
      - at least 45 deg
-     - 51.03
+     - 54.621
      - 58.902
      - 58.964
      - 51.899
-     - 63.36
+     - 63.732
    * - loop
      - CMFB loop margin in p1, outputs tied to vamp and sense node reset, broken at the CMFB line
      - at least 45 deg
@@ -123,27 +123,27 @@ from the signoff tables of those runs and is not edited by hand.
    * - loop
      - Summing-node level of the loop operating point against a clocked cycle, mid-p2
      - at most 20 mV
-     - 185.06 (missed on the schematic)
+     - 1.5194
      - 0.84855
      - 0.59861
      - 0.31988
-     - 152.84 (missed on the schematic)
+     - 1.3358
    * - loop
      - Follower-gate level of the loop operating point against a clocked cycle, mid-p2
      - at most 20 mV
-     - 196.73 (missed on the schematic)
+     - 1.6085
      - 1.1392
      - 1.2932
      - 1.3294
-     - 178.6 (missed on the schematic)
+     - 1.6234
    * - loop
      - CMFB-node level of the loop operating point against a clocked cycle, mid-p2
      - at most 20 mV
-     - 2.8751
+     - 1.6963
      - 4.4246
      - 0.82714
      - 1.044
-     - 2.7168
+     - 2.2093
    * - noise
      - Differential input-referred noise, estimate from .noise in each phase (schematic)
      - at most 250 uV
@@ -479,4 +479,5 @@ Runs and their commits:
 - 60ea404: comparator, hold, loop, noise, stage, transfer
 - 80e760e: comparator
 - 1a58cbc: comparator_ready, startup
+- 96fd9da: loop
 - 3a02059: sequence, switches
