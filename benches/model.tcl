@@ -103,6 +103,20 @@ proc deck_done {channel folder} {
     incr running -1
 }
 
+# CPU seconds of this process and of the children that it has waited for,
+# from /proc; empty where /proc does not tell
+proc cpu_seconds {} {
+    if {[catch {
+        set channel [open /proc/self/stat]
+        set text [read $channel]
+        close $channel
+        set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+        set ticks [exec getconf CLK_TCK]
+        set total [expr {([lindex $fields 11] + [lindex $fields 12] + [lindex $fields 13] + [lindex $fields 14]) / double($ticks)}]
+    }]} { return "" }
+    return $total
+}
+
 proc write_parameters {path parameters} {
     set channel [open $path w]
     puts $channel "# stage model parameters from the block simulations"
@@ -158,7 +172,9 @@ proc main {} {
         compose [file join $root benches $body] [file join $blocks $name] $parameters
         lappend jobs [file join $blocks $name]
     }
+    set cpu_start [cpu_seconds]
     run_decks $jobs $parallel
+    set cpu_blocks [cpu_seconds]
 
     # parameters
     set capacitors [read_capacitors $blocks/capacitors]
@@ -265,6 +281,8 @@ proc main {} {
     set gain [stage_gain $rows]
     dict set figures gain_error_pct [expr {abs($gain / 4 - 1) * 100}]
 
+    set cpu_model [cpu_seconds]
+
     # at typical, the transistors' residue at their own 32 levels
     if {$corner eq "typical"} {
         set script [file join $root benches levels.tcl]
@@ -286,6 +304,12 @@ proc main {} {
         puts [format "# worst at %.4f V: model %.5f V, transistors %.5f V" [lindex $rows $place 0] \
             [lindex $rows $place 2] [lindex $transistors $place 2]]
         dict set figures residue_mismatch_mv [expr {$worst * 1e3}]
+    }
+
+    set cpu_end [cpu_seconds]
+    if {$cpu_start ne "" && $cpu_end ne ""} {
+        puts [format "# CPU: block simulations %.0f s, the model's build and records %.0f s, levels %.0f s" \
+            [expr {$cpu_blocks - $cpu_start}] [expr {$cpu_model - $cpu_blocks}] [expr {$cpu_end - $cpu_model}]]
     }
 
     dict for {name value} $figures {

@@ -281,8 +281,9 @@ proc read_amplify_dc {folder} {
 # with the time the DAC lines move and the time the residue is judged. The
 # inner follower's step from the lines to the judged value gives:
 #   slew  the steepest slope over 200 ps
-#   tau   from ln|error| against time while the error falls from 1/50 to
-#         1/2000 of the step, the part that sets the error at the end
+#   tau   the slope of the settling time, after which the error stays below
+#         a level, against ln(1 / level), for twelve levels from 1/50 to
+#         1/5000 of the step. A ringing step is followed by its envelope.
 proc read_cycle {folder} {
     set cfg [read_settings [file join $folder cycle.cfg] {lines judged}]
     dict with cfg {}
@@ -308,23 +309,31 @@ proc read_cycle {folder} {
         if {$slope * $step > $slew * abs($step)} { set slew [expr {abs($slope)}] }
     }
 
-    set xs {}
-    set ys {}
-    set entered 0
+    set errors {}
+    set window {}
     foreach time $times inner $inners {
         if {$time < $lines || $time > $judged} continue
-        set error [expr {abs($final - $inner)}]
-        if {$entered && $error < abs($step) / 2000} break
-        if {$error <= abs($step) / 50} { set entered 1 }
-        if {$entered && $error > 0} {
-            lappend xs $time
-            lappend ys [expr {log($error)}]
-        }
+        lappend window $time
+        lappend errors [expr {abs($final - $inner)}]
     }
-    if {[llength $xs] < 10} { error "$path: only [llength $xs] points in the settling tail" }
-    lassign [line_fit $xs $ys] intercept slope
-    if {$slope >= 0} { error "$path: the residue does not settle" }
-    return [dict create slew $slew tau [expr {-1 / $slope}] step $step]
+    set xs {}
+    set ys {}
+    for {set k 0} {$k < 12} {incr k} {
+        set level [expr {abs($step) / 50 * 0.01 ** ($k / 11.0)}]
+        set last [expr {[llength $errors] - 1}]
+        while {$last >= 0 && [lindex $errors $last] <= $level} { incr last -1 }
+        if {$last < 0 || $last == [llength $errors] - 1} continue
+        set e0 [lindex $errors $last]
+        set e1 [lindex $errors $last+1]
+        set t0 [lindex $window $last]
+        set t1 [lindex $window $last+1]
+        lappend xs [expr {log(1 / $level)}]
+        lappend ys [expr {$t0 + ($t1 - $t0) * ($e0 - $level) / ($e0 - $e1)}]
+    }
+    if {[llength $xs] < 6} { error "$path: the step settles to only [llength $xs] of the levels" }
+    lassign [line_fit $xs $ys] intercept tau
+    if {$tau <= 0} { error "$path: the residue does not settle" }
+    return [dict create slew $slew tau $tau step $step]
 }
 
 # Conversions written by the model's bench: "vin d residue code" a line,

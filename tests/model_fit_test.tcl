@@ -215,7 +215,7 @@ check "dc: garbled fails" [fails {read_amplify_dc $base/dc_garbled}]
 # One cycle: the lines move at 26 ns and the inner output slews at 0.25 V/ns
 # from 0 until 0.45 V short of 0.5 V, then settles with 1.8 ns.
 proc cycle {folder args} {
-    array set option {step 0.5 tau 1.8e-9 slew 0.25e9 shuffle 0}
+    array set option {step 0.5 tau 1.8e-9 slew 0.25e9 shuffle 0 ring 0}
     array set option $args
     set text "time  v(fbp)  v(fbn)  v(outp)  v(outn)\n"
     set size [expr {abs($option(step))}]
@@ -231,6 +231,8 @@ proc cycle {folder args} {
             set inner 0.0
         } elseif {$u < $ramp} {
             set inner [expr {$option(slew) * $u}]
+        } elseif {$option(ring)} {
+            set inner [expr {$size * (1 - exp(-$u / $option(tau)) * cos(2 * acos(-1) * $u / 5e-9))}]
         } else {
             set inner [expr {$size - min($size, $linear) * exp(-($u - $ramp) / $option(tau))}]
         }
@@ -250,6 +252,12 @@ cycle $base/cycle_negative step -0.5
 set settling [value {read_cycle $base/cycle_negative}]
 check "cycle: falling step, tau 1.8 ns" [close_to [field $settling tau] 1.8e-9 0.02e-9]
 check "cycle: falling step, slew 0.25 V/ns" [close_to [field $settling slew] 0.25e9 0.005e9]
+cycle $base/cycle_ringing ring 1
+set settling [value {read_cycle $base/cycle_ringing}]
+check "cycle: ringing, tau of the envelope" [close_to [field $settling tau] 1.8e-9 0.3e-9]
+cycle $base/cycle_slow tau 2.5e-9 ring 1
+set settling [value {read_cycle $base/cycle_slow}]
+check "cycle: ringing, slower envelope" [close_to [field $settling tau] 2.5e-9 0.3e-9]
 cycle $base/cycle_small step 0.1
 check "cycle: a 0.1 V step fails" [fails {read_cycle $base/cycle_small}]
 cycle $base/cycle_shuffled shuffle 1
