@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test layout plot signoff lock crossings clean
+.PHONY: all sim check test layout plot signoff lock crossings fft fft-all clean
 
 all: check
 
@@ -54,6 +54,25 @@ build/crossings/%/done:
 		--out $(@D) > $(@D).log 2>&1
 	@mv $(@D).commit $(@D)/commit
 	@touch $@
+
+# Longer model records, outside CI: the model bench with CI's own block
+# simulations at the corner and a record of FFT_POINTS conversions. Every run
+# is kept with its commit, failures too, and fft-all writes doc/fft.rst.
+FFT_POINTS ?= 16384
+FFT_CORNERS := typical slow_cold slow_hot fast_hot
+
+fft: layout
+	@rm -rf build/fft/$(CORNER)
+	@mkdir -p build/fft/$(CORNER)
+	@git describe --always --dirty --abbrev=7 > build/fft/$(CORNER).commit
+	-MODEL_POINTS=$(FFT_POINTS) $(SIGNOFF) sim -j 1 $(CONFIG) model --corner $(CORNER) \
+		--out build/fft/$(CORNER) > build/fft/$(CORNER).log 2>&1
+	@mv build/fft/$(CORNER).commit build/fft/$(CORNER)/commit
+	@grep -hE '^(# [0-9.]+ MHz|model:|[a-z_]+ = )' build/fft/$(CORNER)/spec/model/$(CORNER)/command.log || true
+
+fft-all:
+	$(foreach corner,$(FFT_CORNERS),$(MAKE) fft CORNER=$(corner) &&) true
+	tclsh doc/fft.tcl build/fft > doc/fft.rst
 
 clean:
 	rm -rf build
