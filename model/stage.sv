@@ -33,18 +33,18 @@ module stage_model #(
 
   // parameters of the corner, volts and nanoseconds
   real dac_weight [6] = '{0.5, 0.5, 0.5, 0.5, 0.5, 0.5};
-  real loop_gain = 2513.0;
-  real tau = 1.78;
-  real slew = 0.251;
+  real loop_gain = 3426.0;
+  real tau = 1.892;
+  real slew = 0.2549;
   real replica_offset = 0.0;
   real replica_slope = 0.0;
-  real replica_tau = 0.54;
-  real threshold [6] = '{-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125};
-  real decision_time = 0.78;
-  real regeneration = 0.035;
-  real timeout = 1.8;
+  real replica_tau = 0.541;
+  real threshold [6] = '{-0.31325, -0.18825, -0.06325, 0.06275, 0.18825, 0.31275};
+  real decision_time = 0.729;
+  real regeneration = 0.034;
+  real timeout = 1.724;
   real sample_noise = 82.5e-6;
-  real amplifier_noise = 120.7e-6;
+  real amplifier_noise = 120.9e-6;
   real compression_level [TABLE_SIZE];
   real compression_error [TABLE_SIZE];
   int  compression_points = 0;
