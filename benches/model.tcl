@@ -286,7 +286,7 @@ proc main {} {
     # at typical, the transistors' residue at their own 32 levels
     if {$corner eq "typical"} {
         set script [file join $root benches levels.tcl]
-        if {![file exists $script]} { error "$script is missing" }
+        if {![file exists $script]} { error "benches/levels.tcl is missing" }
         set levels_folder [file join $folder levels]
         file mkdir $levels_folder
         if {[catch {exec tclsh $script $levels_folder 2>@1} message]} { error "levels.tcl failed: $message" }

@@ -138,3 +138,139 @@ vddoff     vss while vdd is up; three hv Vgs (1.5 to 2.5 V) while vdd is
            absent, which keeps the hv mirror running and turns on the level
            shifters' keepers, so the follower gates sit on vgb
 =========  ==================================================================
+
+Stage model
+-----------
+
+``model/stage.sv`` holds ``stage_model``, a real-number model of the whole
+stage for records that are too long for ngspice and for the logic's
+testbench. It keeps the stage's ports on the logic side and has no supply,
+reference or bias pins. Its parameters come from block simulations at one
+corner (see below), and with no parameter file it runs with those of the
+typical corner.
+
+=========  ==========  ==================================================================
+Port       Type        Meaning
+=========  ==========  ==================================================================
+p1         in, logic   sample phase; the input is held when it falls, and its rise resets
+                       the comparators and the amplifier
+p2         in, logic   amplify phase; the residue is judged when it falls
+vin        in, real    differential input, V
+up, dn     in, [5:0]   half unit i to +Vref/2 (up) or -Vref/2 (dn); neither: floating,
+                       and the amplifier stays held until a line moves
+t          out, [5:0]  comparator i above its threshold, t[0] at -5/8 Vref, valid once ready[i]
+ready      out, [5:0]  comparator i decided; low through p1
+late       out, logic  p2 delayed by the decoder's timeout, low again when p2 falls
+residue    out, real   replica output, differential, V
+=========  ==========  ==================================================================
+
+The model follows the stage's own equations, with Vref = 0.5 V:
+
+- When p1 falls, the MDAC holds ``v_s = vin + sigma_s n_1``, and the
+  cycle's amplifier noise ``sigma_a n_2`` is drawn too. Both are Gaussian
+  from ``$dist_normal`` with an explicit seed.
+- After p2 rises, comparator i takes
+  ``t_i = t_1mV + tau_reg ln(1 mV / |vin - V_i|)`` to decide, then sets
+  t[i] and ready[i]. A comparator that is still undecided when late rises
+  reads low.
+- When the DAC lines move, the inner follower heads for
+
+  ``y_ideal = (1 + sum w_i) v_s - sum w_i s_i Vref``, and
+  ``y_final = y_ideal T / (1 + T) + c(y_ideal) + (1 + sum w_i) sigma_a n_2``,
+
+  where both sums run over the half units with exactly one line set, s_i
+  is +1 for up and -1 for dn, and ``w_i = C_i / C_F``. A floating half unit
+  keeps its charge. With ``w_i = 0.5`` this is ``4 v_s - D Vref`` with
+  ``D = sum (up - dn) / 2``.
+- The inner follower moves as ``dy/dt = (y_final - y) / tau``, at most SR,
+  from where it stands, so lines that move one at a time restart the
+  settling.
+  The replica follows it into its load as
+  ``dr/dt = ((1 + b_r) y + a_r - r) / tau_r``, and the residue output is r.
+- In p1 the amplifier is reset to ``y = 0``.
+
+The 8-bit backend in ``model/backend.sv`` gives
+``B = clamp(floor((r + 0.5 V) / 1 V x 256), 0, 255)``, and the 10-bit word
+is ``128 (D + 3) + B``. ``model/bench.sv`` drives the model with an ideal
+decoder (lines move once every comparator is ready or late) and writes each
+conversion. An invalid line pair (up and dn together) raises ``$error``.
+
+The parameter file is given by ``+stage_parameters=FILE`` (or the
+``PARAMETERS`` parameter) as ``name value`` lines in volts and seconds,
+``dac_weight i value`` and ``threshold i value`` for the six units, and
+``compression level error`` for the table. ``+stage_seed=N`` and
+``+stage_noise=0`` override ``SEED`` and ``NOISE``.
+
+=============================  ===========================================================  ==========
+Parameter                      Block simulation (model bench)                               Typical
+=============================  ===========================================================  ==========
+w_i (dac_weight)               MDAC alone, each bottom plate driven at 1 MHz, charge into   0.5000
+                               the summing node against that of Cf, mean of both sides
+T (loop_gain)                  amplify state held at dc, differential injection at the      70.7 dB
+                               loop break, -v(fb, follower) / v(fb, MDAC) at 1 kHz
+c (compression table)          same state, residue swept from -0.6 to 0.6 V at dc: error    0.07 mV
+                               of the inner output less its straight line within 0.25 V     at 0.5 V
+a_r, b_r (replica)             same sweep: replica less inner follower within 0.5 V         0, 0
+tau_r (replica_tau)            same state, replica against inner from 5 to 30 MHz into      0.54 ns
+                               3 pF behind the next stage's switch
+tau, SR (tau, slew)            one clocked cycle, residue step to 0.5 V: settling time      1.89 ns,
+                               against ln(1/level) from 1/50 to 1/5000 of the step, and     0.25 V/ns
+                               the steepest slope over 200 ps
+V_i (threshold)                each comparator class and sign, binary search to 0.5 mV      within
+                                                                                            0.75 mV
+                                                                                            of ideal
+t_1mV, tau_reg                 the ready edges of those searches, overdrives of 1 mV up     0.73 ns,
+                                                                                            0.034 ns
+timeout                        decoder with no comparator ready: its late line after p2     1.72 ns
+sigma_s, sigma_a               .noise in the sample state and at the replica outputs in     82.5 uV,
+                               the amplify state, combined by the noise bench's post        121 uV
+=============================  ===========================================================  ==========
+
+The compression table is indexed by y_ideal, and its straight part is left
+out because the finite loop gain comes from T. We read T at 1 kHz and not
+from the dc sweep, because at 105 C the summing nodes' leakage competes with
+the bench's gigaohm paths at dc. At fast_hot the sweep's slope reads
+59.6 dB, and 68.4 dB with paths ten times lower, against 67.3 dB at 1 kHz.
+
+Model bench
+~~~~~~~~~~~
+
+The ``model`` bench is a command (``benches/model.tcl``) that runs at every
+corner on the cells core (extracted), mdac, bias, bootstrap_switch,
+comparator and decoder, all from ``$SIGNOFF_NETLIST``, with the corner's
+``$SIGNOFF_HEADER``. It runs its ten decks (``benches/model_*.sp``) three at
+a time on one thread each, fits the parameters, builds the model under
+Verilator in the run folder and converts three records:
+
+- 4096 conversions of a coherent sine at -0.5 dBFS, 409 periods (1.997 MHz)
+  and 2027 periods (9.898 MHz). SNDR comes from an FFT of the 10-bit words
+  (``benches/spectrum.tcl``), the signal bin against every other bin but dc,
+  and ``ENOB = (SNDR - 1.76 dB) / 6.02 dB``.
+- The stage gain: two levels 30 mV either side of the middle of each D,
+  without noise. The gain error is the mean slope of the residue against 4.
+- At typical only, the 32 levels of ``benches/levels.tcl`` (the whole stage
+  on transistors), each converted once without noise. The figure is the
+  worst residue difference.
+
+The bench fails when a deck fails or a measure is missing. The block
+simulations take 140 to 200 s of CPU a corner and the Verilator build and
+records about 21 s, which the bench prints.
+
+=========  ========  ==================  ================  ==============
+Corner     ENOB      SNDR at 9.9 MHz     Gain error        Noise (input)
+=========  ========  ==================  ================  ==============
+typical    9.75 bit  60.44 dB            0.022 %           146 uV
+slow_cold  9.84 bit  60.94 dB            0.028 %           104 uV
+slow_hot   9.73 bit  60.35 dB            0.048 %           155 uV
+fast_hot   9.69 bit  60.09 dB            0.043 %           173 uV
+=========  ========  ==================  ================  ==============
+
+The model is memoryless from one conversion to the next and has no
+bandwidth in its sampling network, so the 9.9 MHz record differs from the
+2 MHz one only by the order of its codes. It leaves out charge injection,
+mismatch and the next stage's charge kick at the start of p2, which the
+replica clears within a few nanoseconds. At slow_cold the amplify step
+rings (5 % overshoot at about 200 MHz), and the model follows its envelope
+with one time constant. ``make fft CORNER=...`` runs the bench with records
+of 16384 conversions, and ``make fft-all`` writes the four corners to
+``doc/fft.rst``.
