@@ -258,15 +258,15 @@ proc main {} {
     set binary [file join $build Vstage_bench]
     if {![file executable $binary]} { error "verilator built no $binary" }
 
-    # sine records, coherent, at -0.5 dBFS
-    set figures [dict create]
+    # sine records, coherent, at -0.5 dBFS; each figure is printed once
+    # known, so that a later failure leaves it in the log
     foreach {name frequency} {enob_bits 2e6 sndr_nyquist_db 9.9e6} {
         set cycles [coherent_cycles $points $frequency $sample_rate]
         set rows [convert [list +mode=sine +points=$points +cycles=$cycles +amplitude=$amplitude +stage_seed=$seed] $points]
         set sndr [sndr_db [lmap row $rows { lindex $row 3 }] $cycles]
         puts [format "# %.4f MHz (%d periods in %d points): SNDR %.2f dB" \
             [expr {$cycles * $sample_rate / $points / 1e6}] $cycles $points $sndr]
-        dict set figures $name [expr {$name eq "enob_bits" ? [enob_bits $sndr] : $sndr}]
+        puts [format "%s = %.4f" $name [expr {$name eq "enob_bits" ? [enob_bits $sndr] : $sndr}]]
     }
 
     # stage gain, static and noise-free, two levels inside each D
@@ -279,9 +279,13 @@ proc main {} {
     close $channel
     set rows [convert [list +mode=levels +levels=$levels_path +stage_noise=0] 14]
     set gain [stage_gain $rows]
-    dict set figures gain_error_pct [expr {abs($gain / 4 - 1) * 100}]
+    puts [format "gain_error_pct = %.4f" [expr {abs($gain / 4 - 1) * 100}]]
 
     set cpu_model [cpu_seconds]
+    if {$cpu_start ne "" && $cpu_model ne ""} {
+        puts [format "# CPU: block simulations %.0f s, the model's build and records %.0f s" \
+            [expr {$cpu_blocks - $cpu_start}] [expr {$cpu_model - $cpu_blocks}]]
+    }
 
     # at typical, the transistors' residue at their own 32 levels
     if {$corner eq "typical"} {
@@ -303,17 +307,11 @@ proc main {} {
         }
         puts [format "# worst at %.4f V: model %.5f V, transistors %.5f V" [lindex $rows $place 0] \
             [lindex $rows $place 2] [lindex $transistors $place 2]]
-        dict set figures residue_mismatch_mv [expr {$worst * 1e3}]
-    }
-
-    set cpu_end [cpu_seconds]
-    if {$cpu_start ne "" && $cpu_end ne ""} {
-        puts [format "# CPU: block simulations %.0f s, the model's build and records %.0f s, levels %.0f s" \
-            [expr {$cpu_blocks - $cpu_start}] [expr {$cpu_model - $cpu_blocks}] [expr {$cpu_end - $cpu_model}]]
-    }
-
-    dict for {name value} $figures {
-        puts [format "%s = %.4f" $name $value]
+        puts [format "residue_mismatch_mv = %.4f" [expr {$worst * 1e3}]]
+        set cpu_end [cpu_seconds]
+        if {$cpu_model ne "" && $cpu_end ne ""} {
+            puts [format "# CPU: transistor levels and their model run %.0f s" [expr {$cpu_end - $cpu_model}]]
+        }
     }
 }
 
