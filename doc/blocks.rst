@@ -252,9 +252,9 @@ Verilator in the run folder and converts three records:
   on transistors), each converted once without noise. The figure is the
   worst residue difference.
 
-The bench fails when a deck fails or a measure is missing. The block
-simulations take 140 to 200 s of CPU a corner and the Verilator build and
-records about 21 s, which the bench prints.
+The bench fails when a deck fails or a measure is missing. It prints its
+CPU time: 140 to 195 s a corner for the block simulations, depending on the
+machine's load, and 21 to 28 s for the Verilator build and the records.
 
 =========  ========  ==================  ================  ==============
 Corner     ENOB      SNDR at 9.9 MHz     Gain error        Noise (input)
