@@ -1,8 +1,4 @@
-// Conversions through the stage model, an ideal decoder and the 8-bit backend.
-// +mode=sine runs +points=N conversions of a sine with +cycles=M periods in
-// the record at +amplitude=A volts; +mode=levels converts each input level
-// of +levels=FILE once. Each conversion writes "vin d residue code" to
-// +out=FILE, with the 10-bit code 128 (d + 3) + backend.
+// Conversions through the stage model, an ideal decoder and the 8-bit backend
 
 `timescale 1ns / 1fs
 
@@ -52,6 +48,9 @@ module stage_bench;
     int    count;
     int    code;
 
+    // +mode=sine: +points, +cycles in the record, +amplitude in volts;
+    // +mode=levels: one conversion a level of +levels; "vin d residue code"
+    // a conversion to +out
     if (!$value$plusargs("mode=%s", mode)) $fatal(1, "stage_bench: no +mode");
     if (!$value$plusargs("out=%s", out_path)) $fatal(1, "stage_bench: no +out");
 

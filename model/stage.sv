@@ -1,12 +1,10 @@
 // Real-number model of the SICARD front stage.
-// The input is sampled with its kT/C noise when p1 falls. After p2 rises each
-// comparator decides against its threshold after a time that grows as its
-// overdrive falls, and once the DAC lines move, the inner follower settles
-// towards the closed-loop value of the capacitor charge balance, slewing and
-// then with one time constant, while the replica follows it into its load.
-// The parameters come from block simulations at one corner, read from the
-// file given by +stage_parameters=FILE (or PARAMETERS); the defaults are
-// those of the typical corner.
+// The input is held with its kT/C noise when p1 falls, and after p2 rises
+// each comparator decides in a time that grows as its overdrive falls. Once
+// the DAC lines move, the inner follower settles towards the closed-loop
+// charge balance, slewing and then with one time constant, and the replica
+// follows it into its load. Parameters come from block simulations at one
+// corner (+stage_parameters=FILE); the defaults are the typical corner's.
 
 `timescale 1ns / 1fs
 
