@@ -187,13 +187,16 @@ The model follows the stage's own equations, with Vref = 0.5 V:
   settling.
   The replica follows it into its load as
   ``dr/dt = ((1 + b_r) y + a_r - r) / tau_r``, and the residue output is r.
+  It is refreshed every 0.5 ns in p2, a quarter step off the edges of p2,
+  so a reader at the fall of p2 sees the last refresh and never races the
+  model.
 - In p1 the amplifier is reset to ``y = 0``.
 
-The 8-bit backend in ``model/backend.sv`` gives
-``B = clamp(floor((r + 0.5 V) / 1 V x 256), 0, 255)``, and the 10-bit word
-is ``128 (D + 3) + B``. ``model/bench.sv`` drives the model with an ideal
-decoder (lines move once every comparator is ready or late) and writes each
-conversion. An invalid line pair (up and dn together) raises ``$error``.
+The 8-bit backend in ``model/backend.sv`` samples the residue as p2 falls
+and gives ``B = clamp(floor((r + 0.5 V) / 1 V x 256), 0, 255)``, and the
+10-bit word is ``128 (D + 3) + B``. ``model/bench.sv`` drives the model with
+an ideal decoder (lines move once every comparator is ready or late) and
+writes each conversion. An invalid line pair (up and dn together) raises ``$error``.
 
 The parameter file is given by ``+stage_parameters=FILE`` (or the
 ``PARAMETERS`` parameter) as ``name value`` lines in volts and seconds,

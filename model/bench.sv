@@ -20,7 +20,7 @@ module stage_bench;
   int         decision = 0;
 
   stage_model stage (.*);
-  backend backend (.residue(residue), .code(backend_code));
+  backend backend (.p2(p2), .residue(residue), .code(backend_code));
 
   // ideal decoder: half unit i follows comparator i once all are ready or late
   always_comb begin

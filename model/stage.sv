@@ -257,18 +257,16 @@ module stage_model #(
     end
   end
 
-  // residue during p2, and its final value as p2 falls
+  // The residue output moves only on a grid a quarter step off the edges of
+  // p2, so the value at the fall of p2 is that of the last refresh, and a
+  // reader at that edge never races the model.
   always @(posedge p2) begin
+    #(REFRESH_NS / 2);
     while (p2) begin
       advance($realtime);
       residue = replica;
       #(REFRESH_NS);
     end
-  end
-
-  always @(negedge p2) begin
-    advance($realtime);
-    residue = replica;
   end
 
 endmodule
