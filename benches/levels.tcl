@@ -108,8 +108,10 @@ proc write_deck {path template levels root} {
     close $channel
 }
 
+# The machine's processors: signoff sets OMP_NUM_THREADS=1 for ngspice,
+# which plain nproc would report instead.
 proc processors {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} { return 2 }
+    if {[catch {exec nproc --all} count] || ![string is integer -strict $count]} { return 2 }
     return [expr {max(1, min(8, $count))}]
 }
 
@@ -151,6 +153,9 @@ proc main {folder} {
         }
         lassign [lindex $running 0] pipe done log
         set running [lrange $running 1 end]
+        # Drain the pipe before closing it: closing the read end first would
+        # kill an ngspice that still writes its last lines.
+        read $pipe
         if {[catch {close $pipe} message]} { fail "run $done: ngspice failed ($log): $message" }
         set run_levels [lindex $runs $done]
         set cycles {}
