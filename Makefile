@@ -4,7 +4,7 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test layout plot signoff lock crossings flow fft fft-all clean
+.PHONY: all sim check test layout plot datasheet signoff lock crossings flow fft fft-all clean
 
 all: check
 
@@ -28,6 +28,14 @@ layout:
 
 plot: layout
 	$(PYTHON) layout/plot.py build/layout/core.gds doc/core_layout.png
+
+# The datasheet's table and plots from a whole signoff run (CI's, or
+# `make signoff`); COMMIT names the commit that the run was made at.
+RUN ?= build/signoff/sicard
+datasheet:
+	@test -n "$(COMMIT)" || { echo "give COMMIT=, the commit of the run in $(RUN)"; exit 1; }
+	tclsh doc/datasheet.tcl $(RUN)/spec/values.csv $(COMMIT) > doc/datasheet_rows.rst
+	$(PYTHON) doc/plots.py $(RUN)/spec $(COMMIT)
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)

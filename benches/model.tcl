@@ -267,6 +267,7 @@ proc main {} {
         puts [format "# %.4f MHz (%d periods in %d points): SNDR %.2f dB" \
             [expr {$cycles * $sample_rate / $points / 1e6}] $cycles $points $sndr]
         puts [format "%s = %.4f" $name [expr {$name eq "enob_bits" ? [enob_bits $sndr] : $sndr}]]
+        if {$name eq "enob_bits"} { file copy -force [file join $folder conversions.txt] [file join $folder sine_2mhz.txt] }
     }
 
     # stage gain, static and noise-free, two levels inside each D
@@ -299,6 +300,7 @@ proc main {} {
         foreach row $transistors { puts $channel [lindex $row 0] }
         close $channel
         set rows [convert [list +mode=levels +levels=$levels_path +stage_noise=0] $transistor_levels]
+        file copy -force [file join $folder conversions.txt] [file join $folder levels_model.txt]
         lassign [worst_mismatch $rows $transistors] worst place
         foreach ours $rows theirs $transistors {
             if {[lindex $ours 1] != [lindex $theirs 1]} {

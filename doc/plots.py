@@ -103,12 +103,66 @@ def loop(spec, commit):
     figure.savefig(os.path.join(OUT, "loop.png"), dpi=100)
 
 
+def model_residue(spec, commit):
+    """Model against transistors at the 32 levels, typical."""
+    folder = os.path.join(spec, "model", "typical")
+    with open(os.path.join(folder, "levels", "levels.dat")) as handle:
+        transistors = [[float(word) for word in line.split()[:3]] for line in handle
+                       if line.strip() and not line.startswith("#")]
+    with open(os.path.join(folder, "levels_model.txt")) as handle:
+        model = [[float(word) for word in line.split()[:3]] for line in handle if line.strip()]
+    if len(transistors) != 32 or len(model) != 32:
+        raise SystemExit("plots: the level record does not hold 32 levels")
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 5))
+    top.plot([row[0] for row in model], [row[2] for row in model], "-", color="0.6", label="model")
+    top.plot([row[0] for row in transistors], [row[2] for row in transistors], "o", markersize=4,
+             label="transistors")
+    top.set_ylabel("residue (V)")
+    top.set_title("Residue at 32 levels, typical")
+    top.legend(fontsize=8)
+    bottom.plot([row[0] for row in model], [(m[2] - t[2]) * 1e3 for m, t in zip(model, transistors)], "o-",
+                markersize=4)
+    bottom.axhline(1.0, color="red", linestyle="--", linewidth=0.8)
+    bottom.axhline(-1.0, color="red", linestyle="--", linewidth=0.8)
+    bottom.set_ylabel("model - transistors (mV)")
+    bottom.set_xlabel("input (V, differential)")
+    stamp(bottom, commit)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "model_residue.png"), dpi=100)
+
+
+def spectrum(spec, commit):
+    """Output spectrum of the model's 2 MHz record at typical, dB against full scale."""
+    import numpy
+
+    path = os.path.join(spec, "model", "typical", "sine_2mhz.txt")
+    with open(path) as handle:
+        words = [float(line.split()[3]) for line in handle if line.strip()]
+    if len(words) < 1024:
+        raise SystemExit(f"plots: {path} is short")
+    record = numpy.array(words) - numpy.mean(words)
+    bins = numpy.abs(numpy.fft.rfft(record)) / (len(record) / 2)
+    level = 20 * numpy.log10(numpy.maximum(bins, 1e-12) / 512.0)
+    frequencies = numpy.arange(len(bins)) * 20.0 / len(record)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.plot(frequencies[1:], level[1:], linewidth=0.6)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_ylim(-130, 5)
+    axes.set_title(f"Model output, 2 MHz at -0.5 dBFS, {len(record)} points, typical")
+    stamp(axes, commit)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "spectrum.png"), dpi=100)
+
+
 def main():
     if len(sys.argv) != 3:
         raise SystemExit("usage: doc/plots.py RUN_SPEC_FOLDER COMMIT")
     spec, commit = sys.argv[1], sys.argv[2]
     settling(spec, commit)
     loop(spec, commit)
+    model_residue(spec, commit)
+    spectrum(spec, commit)
 
 
 if __name__ == "__main__":
