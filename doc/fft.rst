@@ -25,13 +25,13 @@ edited by hand.
    * - typical
      - 16384
      - 2.0007
-     - 60.40
+     - 60.41
      - 9.74
      - 9.9011
-     - 60.43
-     - 0.0223
-     - e8ce195
-     - failed: benches/levels.tcl is missing
+     - 60.44
+     - 0.0291
+     - 3526ba7
+     - ran
    * - slow_cold
      - 16384
      - 2.0007
@@ -39,18 +39,18 @@ edited by hand.
      - 9.82
      - 9.9011
      - 60.90
-     - 0.0276
-     - da13b25
+     - 0.0264
+     - 3526ba7
      - ran
    * - slow_hot
      - 16384
      - 2.0007
-     - 60.30
+     - 60.29
      - 9.72
      - 9.9011
-     - 60.32
-     - 0.0475
-     - da13b25
+     - 60.31
+     - 0.0417
+     - 3526ba7
      - ran
    * - fast_hot
      - 16384
@@ -59,6 +59,6 @@ edited by hand.
      - 9.68
      - 9.9011
      - 60.08
-     - 0.0430
-     - da13b25
+     - 0.0531
+     - 3526ba7
      - ran
