@@ -88,6 +88,10 @@ make layout     # the core's GDS, build/layout/core.gds
 make plot       # doc/core_layout.png from that GDS
 make check      # what CI runs: the project's own tests, the layout, then signoff
 make crossings  # each block's bench at the crossings, outside CI (make -j 5)
+make fft CORNER=slow_hot   # the model's 16384-point spectra at one corner
+make fft-all    # every corner, one after the other, into doc/fft.rst
+make flow       # the stage logic through the stock OpenROAD flow
+make datasheet RUN=... COMMIT=...   # the datasheet's table and plots from a run
 ```
 
 `make sim CORNER=slow_cold` runs another corner.
@@ -104,10 +108,18 @@ The project needs:
 - KLayout's Python module, with the kit's PCell library, for layout/core.py
   (`$PYTHON_EXE`).
 - tclsh 8.6 for the benches' posts and the tests.
+- Verilator 5 (with `--timing`) for the stage model and the logic bench, and
+  Icarus Verilog 12 or later for the logic's reset test.
+- Yosys with its built-in slang frontend, OpenROAD and KLayout on the path,
+  and the stock OpenROAD flow scripts with the ihp-sg13g2 platform under
+  `$FLOW_HOME` (default /opt/orfs/flow), for the logic's flow; the flow's
+  scripts need PyYAML in `$PYTHON_EXE`.
+- matplotlib, only for `make datasheet`, which draws the plots.
 
-`.ci/run` installs what it can (tcl, make and patch from Debian, and the
-klayout module from PyPI when it is missing) and stops with a message when
-ngspice, signoff or the kit is missing.
+`.ci/run` installs what it can (tcl, make, patch, coreutils, time and
+iverilog from Debian, and the klayout and PyYAML modules from PyPI when they
+are missing) and stops with a message when ngspice, signoff, Verilator,
+Yosys, OpenROAD, the stock flow or the kit is missing.
 
 ## Run time
 
