@@ -53,22 +53,6 @@ proc line_fit {xs ys} {
     return [list [expr {($sy - $slope * $sx) / $n}] $slope]
 }
 
-# linear interpolation in rows of {x y ...}, x rising
-proc value_at {xs ys x} {
-    set last [expr {[llength $xs] - 1}]
-    if {$x < [lindex $xs 0] || $x > [lindex $xs $last]} { error "$x lies outside the record" }
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
-    }
-    set x0 [lindex $xs $low]
-    set x1 [lindex $xs $high]
-    set y0 [lindex $ys $low]
-    if {$x1 == $x0} { return $y0 }
-    return [expr {$y0 + ([lindex $ys $high] - $y0) * ($x - $x0) / ($x1 - $x0)}]
-}
 
 # MDAC capacitors: capacitors.dat, "plate positive negative" for cf and b1..b6.
 # The weight of half unit i is C_i / C_F, the mean of both sides.

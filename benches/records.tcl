@@ -53,3 +53,20 @@ proc run_folder {} {
     if {[info exists env(SIGNOFF_DIR)]} { return $env(SIGNOFF_DIR) }
     fail "no run folder: set SIGNOFF_DIR"
 }
+
+# linear interpolation of ys at x, xs rising
+proc value_at {xs ys x} {
+    set last [expr {[llength $xs] - 1}]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs $last]} { fail "$x lies outside the record" }
+    set low 0
+    set high $last
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $xs $middle] <= $x} { set low $middle } else { set high $middle }
+    }
+    set x0 [lindex $xs $low]
+    set x1 [lindex $xs $high]
+    set y0 [lindex $ys $low]
+    if {$x1 == $x0} { return $y0 }
+    return [expr {$y0 + ([lindex $ys $high] - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}

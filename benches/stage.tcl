@@ -63,23 +63,6 @@ proc read_data {path} {
 }
 
 # linear interpolation at one time
-proc value_at {times values t} {
-    set last [expr {[llength $times] - 1}]
-    if {$t < [lindex $times 0] || $t > [lindex $times $last]} {
-        fail "time $t lies outside the record"
-    }
-    set low 0
-    set high $last
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $times $low]
-    set t1 [lindex $times $high]
-    set v0 [lindex $values $low]
-    if {$t1 == $t0} { return $v0 }
-    return [expr {$v0 + ([lindex $values $high] - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
 
 proc ideal_code {vin vref} {
     set code -3
