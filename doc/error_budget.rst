@@ -221,3 +221,30 @@ C_F by 0.75 of itself, so the gain's limit is 0.29 %. With the kit's MIM
 mismatch the 9.075 um half unit gave 0.30 to 0.49 % (mdac_match bench,
 typical), so the half unit is now 12 um a side (216 fF), which gives an
 expected 0.31 % at 3 sigma.
+
+Budget against the model
+------------------------
+
+The model bench measures the same parts again at each corner from its own
+block simulations, so its record is a check of the budget. At typical
+(``signoff sim -j 1 signoff/sicard.toml model --corner typical`` at commit
+09baaf7, 4096-point records) it found the parts below.
+
+=====================================  ===============  ===========================
+Part                                   Budget           Model bench, typical
+=====================================  ===============  ===========================
+loop gain at 1 kHz                     54 dB or more    70.7 dB
+settling time constant                 2.5 ns or less   1.89 ns, slew 0.255 V/ns
+replica lag into 3 pF                  0.6 ns or less   0.54 ns
+sampling noise, input-referred         102 uV           82.5 uV
+amplifier noise, input-referred        105 uV           120.9 uV
+total noise                            150 uV           146.3 uV
+comparator thresholds                  within 62.5 mV   within 0.75 mV
+stage gain error                       0.1 % (stretch)  0.029 %
+=====================================  ===============  ===========================
+
+The amplifier's noise is 15 % over its line and the sampling noise 19 %
+under, because C_S grew to 1.74 pF a side when the half units were enlarged
+for matching. The total stays inside the budget. With the ideal 8-bit
+backend the model reaches 9.75 bits at 2 MHz (limit 9.2), and 9.68 to 9.82
+bits over the four corners with 16384 points (doc/fft.rst).
