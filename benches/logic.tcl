@@ -33,7 +33,7 @@ foreach tool {verilator iverilog vvp} {
 foreach path [concat $rtl $model benches/logic_bench.sv benches/logic_reset.sv] {
     if {![file exists $path]} { fail "missing $path" }
 }
-foreach name {logic_bench.log logic_reset.log} { file delete [file join $folder $name] }
+foreach name {logic_bench.log logic_bench_skew.log logic_reset.log} { file delete [file join $folder $name] }
 
 # testbench around the model
 set build [file join $folder logic_obj]
@@ -41,6 +41,9 @@ file delete -force $build
 run [file join $folder logic_build.log] verilator --binary --timing --sched-zero-delay --timescale 1ns/1ps \
     -j 2 --top-module logic_bench -Mdir $build -o logic_bench {*}$rtl {*}$model benches/logic_bench.sv
 run [file join $folder logic_bench.log] [file join $build logic_bench]
+# again with the clock 250 ps after the fall of p2, where the timeout's
+# latch and the code register no longer switch in one time step
+run [file join $folder logic_bench_skew.log] [file join $build logic_bench] +clock_skew_ps=250
 
 # reset test
 set image [file join $folder logic_reset.vvp]

@@ -9,10 +9,12 @@ module logic_bench;
     localparam real P2_FALL = 49.0;
     localparam real LINE_CHECK = 48.5;
     localparam real READ_BACK = 0.5;
+    // The next stage launches its code this long after the clock edge.
+    localparam real LAUNCH = 0.3;
     localparam real VREF = 0.5;
-    // The model carries its noise, gain error and comparator offsets, so a
-    // word may stray a few LSB from the ideal of its input. A slip in D or in
-    // the pairing of codes is 128 LSB or more.
+    // The model carries its noise, gain error and the comparators' trip
+    // points at the corner, so a word may stray a few LSB from the ideal of
+    // its input. A slip in D or in the pairing of codes is 128 LSB or more.
     localparam int  IDEAL_TOLERANCE = 4;
     localparam int  PRINTED_FAILS = 10;
 
@@ -28,7 +30,11 @@ module logic_bench;
     logic [5:0] ready_in;
     logic       late;
     real        residue;
-    logic [7:0] backend_code;
+    logic [7:0] backend_sampled;
+    logic [7:0] backend_code = '0;
+    // clk may rise later than p2 falls (+clock_skew_ps=N), as the clock tree
+    // of the chip will let it
+    real        clock_skew = 0.0;
     logic [5:0] up;
     logic [5:0] dn;
     logic       ready;
@@ -40,8 +46,10 @@ module logic_bench;
     );
 
     backend back (
-        .p2, .residue, .code(backend_code)
+        .p2, .residue, .code(backend_sampled)
     );
+
+    always @(posedge clk) #(LAUNCH) backend_code = backend_sampled;
 
     // A held comparator stands for one that decides after the timeout.
     assign ready_in = model_ready & ~hold;
@@ -244,8 +252,8 @@ module logic_bench;
         bit in_reset = !rst_n;
         bit clean = !reset_seen && !in_reset;
 
-        judge(BACKEND_CODE, backend_code == 8'(b),
-            $sformatf("backend %0d, expected %0d from residue %f", backend_code, b, judged));
+        judge(BACKEND_CODE, backend_sampled == 8'(b),
+            $sformatf("backend %0d, expected %0d from residue %f", backend_sampled, b, judged));
         expected_word.push_back(128 * (d + 3) + b);
         edge_in_reset.push_back(in_reset);
 
@@ -301,6 +309,8 @@ module logic_bench;
         logic [5:0] decided;
         real judged;
 
+        int skew_ps;
+        if ($value$plusargs("clock_skew_ps=%d", skew_ps)) clock_skew = skew_ps / 1000.0;
         make_plan();
         $display("logic_bench: plan cycles %0d", levels.size());
 
@@ -325,9 +335,10 @@ module logic_bench;
             #(P2_FALL - LINE_CHECK) begin
                 judged = residue;
                 p2 = 1'b0;
-                clk = 1'b1;
+                if (clock_skew == 0.0) clk = 1'b1;
             end
-            #(READ_BACK) close_cycle(n, decided, judged);
+            if (clock_skew > 0.0) #(clock_skew) clk = 1'b1;
+            #(READ_BACK - clock_skew) close_cycle(n, decided, judged);
             #(PERIOD - P2_FALL - READ_BACK);
         end
 

@@ -5,6 +5,7 @@
 #   logic_bench.log  Verilator testbench: "logic_bench: plan cycles N", "fail
 #                    TIME CHECK DETAIL", "check NAME EVALUATED FAILED",
 #                    "reached NAME COUNT" and "end cycles N"
+#   logic_bench_skew.log  the same testbench with clk 250 ps after p2 falls
 #   logic_reset.log  Icarus reset test: "logic_reset: plan checks N", "check
 #                    VECTOR PHASE unknown N BITS..." and "end outputs N unknown N"
 # failures adds the failed checks, every check never evaluated and every
@@ -180,6 +181,9 @@ proc read_reset {path} {
 
 set folder [run_folder]
 lassign [read_bench [file join $folder logic_bench.log]] failures cycles bench_notes
+lassign [read_bench [file join $folder logic_bench_skew.log]] skew_failures skew_cycles skew_notes
+set failures [expr {$failures + $skew_failures}]
+lappend bench_notes {*}$skew_notes
 lassign [read_reset [file join $folder logic_reset.log]] unknown reset_notes
 foreach note [concat $bench_notes $reset_notes] { puts $note }
 puts "# $cycles cycles"

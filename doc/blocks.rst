@@ -171,19 +171,23 @@ each half unit takes its line at once: up when its comparator decided high,
 dn otherwise. Up and dn are never high together. All lines fall with p2.
 
 A comparator that is not ready at the timeout reads low for the rest of p2,
-even if it decides later. A latch that closes on late holds which comparators
-were not ready at that moment, so no line moves twice in one amplify phase
-and the registered code always matches the levels that the DAC took. The
+even if it decides later. A latch that is open in p2 until late holds which
+comparators were not ready at that moment, so no line moves twice in one
+amplify phase and the registered code always matches the levels that the DAC
+took. The latch stays closed through p1. Late falls with p2, on the clock
+edge that registers the code, and a latch that opened again there would let
+a late decision into the register whenever the clock edge comes a little
+after p2 falls. The
 redundancy of the stage covers such a late comparator, since only one whose
 input lies near its threshold is slow.
 
-============  ==============  ======  ==============================================
-Register      Clock           Reset   Content
-============  ==============  ======  ==============================================
-missed        late, open low  0       comparators not ready when late rose (a latch)
-code          clk             0       number of comparators decided high, D + 3
-word          clk             0       128 code + backend_code, one clk edge later
-============  ==============  ======  ==============================================
+============  ================  ======  ==============================================
+Register      Clock             Reset   Content
+============  ================  ======  ==============================================
+missed        p2 and not late   0       comparators not ready when late rose (a latch)
+code          clk               0       number of comparators decided high, D + 3
+word          clk               0       128 code + backend_code, one clk edge later
+============  ================  ======  ==============================================
 
 The backend takes its code from the residue on the same p2 edge that
 registers D, and the word pairs the two one clk edge later
@@ -199,7 +203,9 @@ cover every D, both full-scale ends, both sides of each threshold, comparators
 held late by the bench and two resets in mid-run. It checks the lines against
 ready and the model's decisions and checks every word against its own
 computation and against the input, then prints ``failures``. The same bench
-runs the reset test in Icarus, which starts each of eight input vectors from
+runs the testbench twice, the second time with clk 250 ps after the fall of
+p2 and the next stage's code launched 0.3 ns after clk, and then runs the
+reset test in Icarus, which starts each of eight input vectors from
 an unknown state, asserts reset and prints ``unknown_outputs``, the number of
 output bits left at x or z.
 

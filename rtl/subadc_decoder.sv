@@ -21,10 +21,12 @@ module subadc_decoder (
 
     // A comparator that decides after the timeout must not move its line a
     // second time, so this latch closes on late and holds the comparators
-    // that were not ready by then. Reset clears the hold.
+    // that were not ready by then. It stays closed through p1: late falls
+    // with p2, on the clock edge that registers the code, and a latch open
+    // again at that edge would let a late decision into the register.
     always_latch begin
         if (!rst_n) missed = '0;
-        else if (!late) missed = ~ready_in;
+        else if (p2 && !late) missed = ~ready_in;
     end
 
     assign decided = t & ready_in & ~missed;

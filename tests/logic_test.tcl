@@ -64,10 +64,11 @@ proc reset_log {path args} {
 }
 
 proc write_case {folder args} {
-    array set option {bench {} reset {}}
+    array set option {bench {} skew {} reset {}}
     array set option $args
     file mkdir $folder
     bench_log $folder/logic_bench.log {*}$option(bench)
+    bench_log $folder/logic_bench_skew.log {*}$option(skew)
     reset_log $folder/logic_reset.log {*}$option(reset)
 }
 
@@ -109,6 +110,14 @@ check "known: unknown bits named" [regexp {# reset vector 0 released: word\[0\] 
 write_case $base/spread bench [list failed {lines_exclusive 1 reset_clears 4 stage_code 10}]
 lassign [run $base/spread] status figures output
 check "spread: fifteen failures" [near $figures failures 15 0]
+
+# the skewed clock's run adds its own failures
+write_case $base/skewed bench [list failed {stage_code 2}] skew [list failed {stage_code 6 word_exact 6}]
+lassign [run $base/skewed] status figures output
+check "skewed: fourteen failures" [near $figures failures 14 0]
+write_case $base/noskew
+file delete $base/noskew/logic_bench_skew.log
+check "no skewed log: fails" [failed_plainly [run $base/noskew]]
 
 # missing logs
 file mkdir $base/empty
