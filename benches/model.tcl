@@ -136,12 +136,12 @@ proc write_parameters {path parameters} {
 }
 
 # one run of the model's bench, its conversions as read back
-proc convert {arguments count} {
+proc convert {arguments count {parameters stage.parameters}} {
     global binary folder
     set out [file join $folder conversions.txt]
     file delete $out
     set log [file join $folder conversions.log]
-    if {[catch {exec $binary +stage_parameters=[file join $folder stage.parameters] +out=$out {*}$arguments >& $log}]} {
+    if {[catch {exec $binary +stage_parameters=[file join $folder $parameters] +out=$out {*}$arguments >& $log}]} {
         error "the model's bench failed, see $log"
     }
     return [read_conversions $out $count]
@@ -269,6 +269,26 @@ proc main {} {
         puts [format "%s = %.4f" $name [expr {$name eq "enob_bits" ? [enob_bits $sndr] : $sndr}]]
         if {$name eq "enob_bits"} { file copy -force [file join $folder conversions.txt] [file join $folder sine_2mhz.txt] }
     }
+
+    # The same 2 MHz record with the static errors at the limits of their
+    # rows: every threshold 45 mV high (all one way, the worst for the
+    # residue's range), each half unit 0.39 % off C_F / 2 in turn and all 0.29 % large
+    # together, and the replica 20 mV off. The corner's own draw has none of
+    # them, since it runs without mismatch.
+    set limits $parameters
+    dict set limits threshold [lmap value $thresholds { expr {$value + 0.045} }]
+    set index 0
+    dict set limits dac_weight [lmap weight [dict get $capacitors dac_weight] {
+        expr {$weight * (1 + 0.0029 * 4 / 3.0) * (1 + ([incr index] % 2 ? 0.0039 : -0.0039))}
+    }]
+    dict set limits replica_offset [expr {[dict get $dc replica_offset] + 0.020}]
+    write_parameters [file join $folder limits.parameters] $limits
+    set cycles [coherent_cycles $points 2e6 $sample_rate]
+    set rows [convert [list +mode=sine +points=$points +cycles=$cycles +amplitude=$amplitude +stage_seed=$seed] \
+        $points limits.parameters]
+    set sndr [sndr_db [lmap row $rows { lindex $row 3 }] $cycles]
+    puts [format "# 2 MHz with the static errors at their limits: SNDR %.2f dB" $sndr]
+    puts [format "enob_at_limits_bits = %.4f" [enob_bits $sndr]]
 
     # stage gain, static and noise-free, two levels inside each D
     set levels_path [file join $folder gain_levels.txt]
