@@ -108,10 +108,11 @@ proc write_deck {path template levels root} {
     close $channel
 }
 
-# The machine's processors: signoff sets OMP_NUM_THREADS=1 for ngspice,
-# which plain nproc would report instead.
+# The processors this process may use: signoff sets OMP_NUM_THREADS=1 for
+# ngspice, which plain nproc would report instead, so it is left out.
 proc processors {} {
-    if {[catch {exec nproc --all} count] || ![string is integer -strict $count]} { return 2 }
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count]} { return 2 }
     return [expr {max(1, min(8, $count))}]
 }
 
