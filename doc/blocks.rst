@@ -317,8 +317,8 @@ The model follows the stage's own equations, with Vref = 0.5 V:
   from ``$dist_normal`` with an explicit seed.
 - After p2 rises, comparator i takes
   ``t_i = t_1mV + tau_reg ln(1 mV / |vin - V_i|)`` to decide, then sets
-  t[i] and ready[i]. A comparator that is still undecided when late rises
-  reads low.
+  t[i] and ready[i], even after the timeout; it is the stage logic that
+  reads a comparator still undecided when late rises as low.
 - When the DAC lines move, the inner follower heads for
 
   ``y_ideal = (1 + sum w_i) v_s - sum w_i s_i Vref``, and
@@ -401,18 +401,17 @@ Verilator in the run folder and converts three records:
   on transistors), each converted once without noise. The figure is the
   worst residue difference.
 
-The bench fails when a deck fails or a measure is missing. It prints its
-CPU time: 140 to 195 s a corner for the block simulations, depending on the
-machine's load, and 21 to 28 s for the Verilator build and the records.
+The bench also runs the 2 MHz record with every static error at the limit
+of its row (thresholds 45 mV high, each half unit 0.39 % off and all
+0.29 % large, the replica 20 mV off), because the corner's own parameters
+come from circuits without mismatch, and prints ``enob_at_limits_bits``.
 
-=========  ========  ==================  ================  ==============
-Corner     ENOB      SNDR at 9.9 MHz     Gain error        Noise (input)
-=========  ========  ==================  ================  ==============
-typical    9.75 bit  60.44 dB            0.022 %           146 uV
-slow_cold  9.84 bit  60.94 dB            0.028 %           104 uV
-slow_hot   9.73 bit  60.35 dB            0.048 %           155 uV
-fast_hot   9.69 bit  60.09 dB            0.043 %           173 uV
-=========  ========  ==================  ================  ==============
+The bench fails when a deck fails or a measure is missing. It prints its
+CPU time, about 70 s a corner for the block simulations on the merged
+extraction and 21 to 28 s for the Verilator build and the records; the
+32-level record adds about 20 CPU minutes at typical. The figures at each
+corner are in the datasheet, and the 16384-point spectra in
+``doc/fft.rst``.
 
 The model is memoryless from one conversion to the next and has no
 bandwidth in its sampling network, so the 9.9 MHz record differs from the

@@ -317,3 +317,71 @@ follow as rows 20 to 24.
        0.76 pF, and the second-stage drivers to 0.25 um, which lifts the
        first-stage output pole.
      - loop bench with the core extracted: 66.7 to 71.6 degrees.
+
+A fourth reading, by a reviewer new to the work, went over the stage model,
+its bench, the 32-level record, the logic with its benches and flow, the
+merged extraction and the planted faults. Its cases follow as rows 25 to 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 7 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 25
+     - The timeout latch opened again when late fell with p2, on the edge
+       that registers the code. With clk 10 ps after p2 a comparator that
+       decided after the timeout reached the register: word 340 for 212 at
+       vin = -0.2925 V.
+     - serious
+     - The latch is open only in p2 before late (design notes, Stage logic).
+     - logic bench: a second run with clk 250 ps after p2 falls and the next
+       stage's code 0.3 ns after clk; the old latch fails it in 18 checks.
+   * - 26
+     - The model's static errors are those of a circuit without mismatch:
+       half-unit weights of exactly 0.5, a replica offset of 5e-13 V and
+       thresholds within 0.75 mV. Its ENOB is quantisation and noise only,
+       and says nothing about the limits that the mismatch rows allow.
+     - serious
+     - The model bench runs the 2 MHz record again with every threshold
+       45 mV high, each half unit 0.39 % off, all 0.29 % large and the
+       replica 20 mV off, the limits of their rows.
+     - model bench, project row model_enob_limits at every corner (at least
+       9.2 bits; 9.37 at fast_hot).
+   * - 27
+     - The planted model fault reruns the model ENOB row at every corner, and
+       at typical the model bench also runs the 32-level record, so each CI
+       run carries that record twice (about 20 CPU minutes each).
+     - serious
+     - Not fixed. Every model figure has to come from the one bench named
+       model, and the record belongs to it at typical. The level runs now
+       follow the CPU mask rather than the machine's count.
+     - The CI CPU time is recorded in the README.
+   * - 28
+     - The agreement row cannot tell the model from the ideal formula: 4 Vin
+       - D Vref agrees with the 32 levels within 0.23 mV, the model within
+       0.08 mV, and a time constant twice the fitted one would still pass,
+       because the amplify phase has settled by the time of the read.
+     - minor
+     - Not fixed. The row is the specification's. Reading the same runs
+       early in p2 would check the model's settling; that is left for the
+       next revision of the model.
+     - none yet
+   * - 29
+     - The 9.9 MHz figure repeats the 2 MHz one (60.47 dB both), since the
+       model has no sampling bandwidth and no skew between the MDAC's and
+       the comparators' sampling.
+     - minor
+     - Not fixed; the limits of the model are listed in the blocks
+       document, section Stage model.
+     - none yet
+   * - 30
+     - The blocks document gave figures of an older run (gain error 0.022 %,
+       140 to 195 s of block simulations) and said that a late comparator
+       reads low in the model, where only the logic reads it low.
+     - minor
+     - The figures and the sentence were corrected.
+     - none (documents)
