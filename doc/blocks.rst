@@ -254,24 +254,20 @@ fast    sg13g2_stdcell_fast_1p32V_m40C          x 0.9
 ======  ======================================  =============
 
 The figures below were printed by
-``signoff sim signoff/sicard.toml flow --corner typical`` at commit fd8e6e9
-(setup_slack_ns = 0.520, hold_slack_ns = 0.128, route_violations = 0).
+``signoff sim signoff/sicard.toml flow --corner typical`` at commit 257fde2
+(setup_slack_ns = 0.716, hold_slack_ns = 0.127, route_violations = 0).
 
 =====================================  ============================================
 Result                                 Value
 =====================================  ============================================
-Die                                    97.3 x 97.3 um (the power ring's margin)
-Core                                   61.9 x 60.5 um, 50 % used after buffering
-Registers                              13 sg13g2_dfrbpq_1
-Logic gates                            52
-Buffers                                49 at the ports, 20 for hold, 2 for fanout
-Clock tree                             3 buffers and 1 dummy load
-Worst setup slack, slow                0.520 ns (ready_in[0] to dn[1])
-Worst setup slack, fast                1.412 ns
-Worst hold slack, slow                 0.214 ns
-Worst hold slack, fast                 0.128 ns (code[2] to word[9])
-Detailed routing violations            0, with 3025 um of wire
-Run time                               117 s wall, 145 s CPU on two cores
+Synthesised cells                      104 (13 sg13g2_dfrbpq_1, 6 sg13g2_dlhq_1)
+Placed design                          2357 um2, 44 % of the core
+Worst setup slack, slow                0.716 ns
+Worst setup slack, fast                1.487 ns
+Worst hold slack, slow                 0.236 ns
+Worst hold slack, fast                 0.127 ns
+Detailed routing violations            0
+Stock flow run time                    141 s wall on two cores
 =====================================  ============================================
 
 The six ``missed`` latches (sg13g2_dlhq_1) take ready_in on the rise of
