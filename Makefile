@@ -4,25 +4,28 @@ PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG := signoff/sicard.toml
 CORNER ?= typical
 
-.PHONY: all sim check test layout plot datasheet signoff lock crossings flow fft fft-all clean
+.PHONY: all sim check test layout extraction plot datasheet signoff lock crossings flow fft fft-all clean
 
 all: check
 
 # the stage at one corner, residue cycle by cycle
-sim: layout
+sim: extraction
 	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
 	@grep -hE '^# (cycle|warm-up)' build/signoff/sicard.sim.stage/spec/stage/$(CORNER)/*.log
 
 # what CI runs
-check: test layout signoff
+check: test extraction signoff
 
 test:
 	tclsh tests/run.tcl
 
-# the drawn core, from the kit's PCells, and its extraction with the
-# parallel fingers merged, which the stage's benches simulate
+# the drawn core, from the kit's PCells
 layout:
 	$(PYTHON) layout/core.py build/layout/core.gds
+
+# its extraction with the parallel fingers merged, which the stage's
+# benches simulate; signoff extract stops on a layout that does not match
+extraction: layout
 	$(SIGNOFF) extract signoff/core.toml core
 	tclsh layout/reduce.tcl build/extracted/core.spice build/layout/core_reduced.spice
 
@@ -58,7 +61,7 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 	$(foreach corner,$(STAGE_CROSSINGS),build/crossings/stage/$(corner)/done)
 
 # A run is kept with its commit and not repeated; remove its folder to redo it.
-crossings: layout
+crossings: extraction
 	$(MAKE) $(CROSSING_RUNS)
 	tclsh doc/crossings.tcl build/crossings > doc/crossings.rst
 
@@ -76,7 +79,7 @@ build/crossings/%/done:
 FFT_POINTS ?= 16384
 FFT_CORNERS := typical slow_cold slow_hot fast_hot
 
-fft: layout
+fft: extraction
 	@rm -rf build/fft/$(CORNER)
 	@mkdir -p build/fft/$(CORNER)
 	@git describe --always --dirty --abbrev=7 > build/fft/$(CORNER).commit
