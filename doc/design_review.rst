@@ -356,10 +356,14 @@ merged extraction and the planted faults. Its cases follow as rows 25 to 30.
        at typical the model bench also runs the 32-level record, so each CI
        run carries that record twice (about 20 CPU minutes each).
      - serious
-     - Not fixed. Every model figure has to come from the one bench named
-       model, and the record belongs to it at typical. The level runs now
-       follow the CPU mask rather than the machine's count.
-     - The CI CPU time is recorded in the README.
+     - Every model figure has to come from the one bench named model, and
+       the record belongs to it at typical. The fault now names the project
+       row of the ENOB at the limits, which is judged at slow_hot and
+       fast_hot only, so its rerun carries no record. The level runs follow
+       the CPU mask rather than the machine's count.
+     - signoff's faults check: the patched model bench misses
+       model_enob_limits at the hot corners (7.91 bits at slow_hot). The CI
+       CPU time is recorded in the README.
    * - 28
      - The agreement row cannot tell the model from the ideal formula: 4 Vin
        - D Vref agrees with the 32 levels within 0.23 mV, the model within
