@@ -167,7 +167,7 @@ first-stage output             one PMOS Vsg below vdd               gate of the 
 amplifier output               0.476 vdd +- 0.32 V                  +-0.25 V at the follower through 0.97 x 0.81
 follower gate                  vcm + Vgs +- 0.25 V, below 2.1 V     the hv transmission gate passes it
 follower outputs               0.6 +- 0.25 V                        hv sink keeps 0.2 V
-any switch at 0.4 to 0.8 V     hv NMOS on a vddh phase, bootstrapped gate, or a level at refp, refn or a rail
+any switch at 0.4 to 0.8 V     hv NMOS on a vddh phase              or a bootstrapped gate, or a level at refp, refn or a rail
 =============================  ===================================  ===========================================
 
 Comparators

@@ -28,57 +28,37 @@ what went wrong on the way in [doc/design_notes.rst](doc/design_notes.rst).
 
 ## Results
 
-The core (amplifier, level shifters and followers) is drawn and extracted,
-and every bench with the core simulates its capacitance-only extraction. The
-other blocks are simulated from their SPICE netlists. The extracted figures
-were printed by `signoff run signoff/sicard.toml` at commit efab21e; the
-schematic figures by `signoff sim` of the same benches on the amplifier's
-final netlist (commit 085eaad, identical circuits) before the layout key was
-set. signoff labels a row "met on the schematic" whenever a cell of the bench
-has no layout, so the status lines say so for the extracted core too. The
-p1 CMFB margin at slow_cold is that run's own data read again by the loop
-post of commit 0fd6677, whose first version read it as 412.96 degrees (see
-doc/design_notes.rst).
+Every row of the specification and of the project, with its figure at each
+corner, is in the datasheet, [doc/datasheet.rst](doc/datasheet.rst), made by
+`make datasheet` from the `signoff run signoff/sicard.toml` of `.ci/run` on a
+clean clone of commit 8fe9c85, which ended in SIGNOFF PASS (81 of 81 rows,
+its three planted faults caught) and SIGNOFF PASS for the
+drawn core (DRC, LVS, extraction, its two rows and its planted fault). Each
+figure there says whether it came from the stage with the core extracted
+(the core's capacitance-only extraction, the other blocks from their SPICE
+netlists), from the schematic, from the real-number model, from the RTL or
+from the routed logic. signoff labels a row "met on the schematic" whenever
+a cell of the bench has no layout, so its status lines say so for the
+extracted core too.
 
-| Row | Limit | Netlist | typical | slow_cold | slow_hot | fast_hot | Bench |
-|---|---|---|---|---|---|---|---|
-| Residue error, replica output into 3 pF | 2 mV | extracted | 0.22 | 0.22 | 0.29 | 0.32 | stage |
-| | | schematic | 0.19 | | 0.25 | 0.33 | stage |
-| Power from both rails at 20 MS/s | 12 mW | extracted | 7.74 | | | | stage |
-| Phase margin, switches and both followers in the loop | 55 deg | extracted | 70.7 | 71.6 | 66.8 | 66.7 | loop |
-| | | schematic | 74.3 | 75.1 | 70.4 | 70.5 | loop |
-| Loop crossover (project) | 75 MHz | extracted | 120 | 95.0 | 87.8 | 147 | loop |
-| Loop gain at 1 kHz (project) | 54 dB | extracted | 70.6 | 71.9 | 68.0 | 67.0 | loop |
-| CMFB margin in p2 (project) | 45 deg | extracted | 59.1 | 59.5 | 58.6 | 58.1 | loop |
-| CMFB margin in p1 (project) | 45 deg | extracted | 52.6 | 53.0 | 53.2 | 51.4 | loop |
-| Bias start-up after the 10 us ramp | 1 us | | 0 | 0 | 0 | 0 | startup |
-| Comparator offset, 3 sigma of 30 samples, +-5/8 class | 45 mV | | 31.7 | | | | comparator |
-| Comparator offset, +-1/8 and +-3/8 classes (project) | 45 mV | | 21.1 | | | 35.3 | comparator |
-| Input-referred noise (estimate) | 250 uV | extracted | 146 | 103 | 154 | 173 | noise |
-| Output common mode moving in the last 4 ns (project) | 2 mV | extracted | 0.54 | 1.79 | 1.07 | 1.09 | stage |
-| Amplifier output moving before a late ready (project) | 50 mV | extracted | 2.4 | 28.2 | 19.2 | 5.2 | hold |
-| Saturation margin of the ota at the range ends (project) | 50 mV | extracted | 103 | 56.7 | 55.4 | 51.6 | transfer |
-| Worst lv drain-source in the stage (project) | 1.5 V | extracted | 1.480 | 1.465 | 1.410 | 1.492 | stage |
-| Worst hv gate-source in the stage (project) | 3.3 V | extracted | 2.95 | 2.71 | 2.76 | 3.25 | stage |
-
-The stage bench runs eleven cycles of 50 ns: one warm-up cycle, then each D
-from -3 to 3, steps between the full-scale ends (+-0.499 V) and a level just
-above +5/8 Vref, judged against the stage's own D just before p2 falls. All
-ten decisions are right at every corner. Every switch class's on-resistance
-(switches bench), the rail sequencing with either rail first (sequence
-bench), the mismatch rows of the followers, the MDAC capacitors and the
-amplifier offset, and the comparators' ready against their decision meet the
-project's rows; signoff/sicard.toml holds every row with its limit.
+In that run the residue error of the whole stage (extracted core, replica
+output into 3 pF) is 0.21 to 0.32 mV over the four corners against the
+specification's 2 mV, the phase margin 66.6 to 71.5 degrees, the noise
+estimate 104 to 173 uV and the power 7.74 mW at typical. The model gives
+ENOB 9.69 to 9.84 bits at 2 MHz (4096 points), 9.37 bits at fast_hot with
+every mismatch at its budget's limit, and agrees with the stage on
+transistors within 0.082 mV at the 32 levels. The logic's bench and reset
+test find no failure and no unknown output, and the routed logic has
+0.716 ns of setup slack, 0.127 ns of hold slack and no routing violation.
+The longer spectra are in [doc/fft.rst](doc/fft.rst) (`make fft-all`).
 
 The crossings of the specification's ranges are in
 [doc/crossings.rst](doc/crossings.rst) (`make crossings`, core extracted).
 The whole stage meets the residue at the three crossings where it runs
-(0.28 to 0.46 mV), while the transfer rows at 1.08 V and 105 C, the hold row
-at ss, 1.08 V, 105 C and the loop bench's held levels at two ff crossings at 105 C miss
-there and are listed as pending. The drawn core is in
-[doc/layout.rst](doc/layout.rst). What is not met yet, and every part not
-built yet, is listed with its reason in [signoff/pending](signoff/pending),
-which CI prints.
+(0.28 to 0.46 mV), while the transfer rows at 1.08 V and 105 C and the hold
+row at ss, 1.08 V, 105 C miss there and are listed as pending. The drawn
+core is in [doc/layout.rst](doc/layout.rst). What is not met yet is listed
+with its reason in [signoff/pending](signoff/pending), which CI prints.
 
 ## Use
 
@@ -123,14 +103,10 @@ Yosys, OpenROAD, the stock flow or the kit is missing.
 
 ## Run time
 
-The typical stage deck (eleven cycles, the core extracted) takes 838 s of
-CPU on one thread of this machine's 2.0 GHz Xeon (`signoff sim -j 1
-signoff/sicard.toml stage --corner typical` at commit 60ea404), against
-about 8 minutes with the schematic core. `.ci/run` on a clean clone of
-commit 1fe5025 passed in 1331 s of wall time on 8 cores and used 9826 s
-(164 minutes) of CPU (an earlier clean-clone run of a3f6734 took 1243 s and
-9221 s). That is over the project's aim
-of 100 CPU minutes for CI. Most of it is the stage bench at four corners
-with the extracted core (about 14 minutes each), the rail-sequencing bench
-(two 30 us transients a corner) and the loop bench; the next steps are a
-binary stress record for the stage and fewer sequencing cycles.
+`.ci/run` on a clean clone of commit 8fe9c85 passed in 615 s of wall time
+on this machine's 8 cores (2.0 GHz Xeon) and used 4278 s of user and 70 s
+of system CPU (72 minutes, within the project's aim of 100). The largest
+parts are the 32 transistor levels of the model bench (1009 s of CPU in
+eight one-thread runs, the core's extraction with its fingers merged) and
+the stage bench at the four corners (eleven cycles of 50 ns, about 7
+minutes of wall time a corner in that run).
