@@ -15,16 +15,31 @@ proc require_number {path value} {
     return $value
 }
 
-# "key value" lines, every key of keys present
-proc read_settings {path keys} {
+# The lines of a data file, each split into exactly width fields:
+# {line_number words} a line. Blank lines are skipped, and lines whose first
+# word starts with # only where comments is 1; any other line is an error.
+proc read_fields {path width {comments 0}} {
     if {[catch {open $path} channel]} { error "cannot read $path" }
     set lines [split [read $channel] \n]
     close $channel
-    set settings [dict create]
+    set rows {}
+    set number 0
     foreach line $lines {
+        incr number
         set words [regexp -all -inline {\S+} $line]
-        if {$words eq "" || [string index [lindex $words 0] 0] eq "#"} continue
-        if {[llength $words] != 2} { error "$path: cannot parse '$line'" }
+        if {$words eq ""} continue
+        if {$comments && [string index [lindex $words 0] 0] eq "#"} continue
+        if {[llength $words] != $width} { error "$path:$number: cannot parse '$line'" }
+        lappend rows [list $number $words]
+    }
+    return $rows
+}
+
+# "key value" lines, every key of keys present
+proc read_settings {path keys} {
+    set settings [dict create]
+    foreach row [read_fields $path 2 1] {
+        set words [lindex $row 1]
         dict set settings [lindex $words 0] [require_number $path [lindex $words 1]]
     }
     foreach key $keys {
@@ -58,14 +73,9 @@ proc line_fit {xs ys} {
 # The weight of half unit i is C_i / C_F, the mean of both sides.
 proc read_capacitors {folder} {
     set path [file join $folder capacitors.dat]
-    if {[catch {open $path} channel]} { error "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
     set values [dict create]
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != 3} { error "$path: cannot parse '$line'" }
+    foreach row [read_fields $path 3] {
+        set words [lindex $row 1]
         lassign $words plate positive negative
         if {[dict exists $values $plate]} { error "$path: $plate twice" }
         foreach value [list $positive $negative] {
@@ -108,16 +118,11 @@ proc read_comparator {folder} {
     set cfg [read_settings [file join $folder comparator.cfg] {threshold span supply p2}]
     dict with cfg {}
     set path [file join $folder comparator.dat]
-    if {[catch {open $path} channel]} { error "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
     set low [expr {$threshold - $span}]
     set high [expr {$threshold + $span}]
     set steps {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != 5} { error "$path: cannot parse '$line'" }
+    foreach row [read_fields $path 5] {
+        set words [lindex $row 1]
         foreach word $words { require_number $path $word }
         lassign $words input final_p final_n final_ready ready_time
         if {abs($input - ($low + $high) / 2) > 1e-6} { error "$path: step at $input is not the middle of $low to $high" }
@@ -323,16 +328,9 @@ proc read_cycle {folder} {
 # Conversions written by the model's bench: "vin d residue code" a line,
 # count lines exactly
 proc read_conversions {path count} {
-    if {[catch {open $path} channel]} { error "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
     set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq ""} continue
-        if {[llength $words] != 4} { error "$path:$number: [llength $words] fields" }
+    foreach row [read_fields $path 4] {
+        lassign $row number words
         lassign $words vin d residue code
         require_number $path $vin
         require_number $path $residue
@@ -347,16 +345,9 @@ proc read_conversions {path count} {
 # The transistor levels: "vin_v d residue_v" a line, # for comments, count
 # lines exactly
 proc read_levels {path count} {
-    if {[catch {open $path} channel]} { error "cannot read $path" }
-    set lines [split [read $channel] \n]
-    close $channel
     set rows {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set words [regexp -all -inline {\S+} $line]
-        if {$words eq "" || [string index [lindex $words 0] 0] eq "#"} continue
-        if {[llength $words] != 3} { error "$path:$number: [llength $words] fields" }
+    foreach row [read_fields $path 3 1] {
+        lassign $row number words
         lassign $words vin d residue
         require_number $path $vin
         require_number $path $residue
