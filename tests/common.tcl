@@ -26,6 +26,21 @@ proc near {figures name expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
 }
 
+# 1 where a script ends in an error
+proc fails {script} {
+    expr {[catch {uplevel 1 $script}] == 1}
+}
+
+# what a script returns, or an empty string where it fails
+proc value {script} {
+    if {[catch {uplevel 1 $script} result]} { return "" }
+    return $result
+}
+
+proc close_to {value expected tolerance} {
+    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
+}
+
 proc scratch_folder {name} {
     global env
     set base [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ${name}_test_[pid]]

@@ -4,15 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root doc fft.tcl]
 
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] == 1}
-}
-
-proc value {script} {
-    if {[catch {uplevel 1 $script} result]} { return "" }
-    return $result
-}
-
 # a run folder as make fft leaves it; log "" leaves the log out
 proc make_run {folder corner commit log} {
     set run [file join $folder $corner]

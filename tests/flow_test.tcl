@@ -10,10 +10,6 @@ proc case {name} {
     return [file join $cases $name]
 }
 
-proc fails {script} {
-    return [catch {uplevel 1 $script}]
-}
-
 # one folder of the four corner reports, each given by its case file
 proc reports_folder {base setup_slow setup_fast hold_slow hold_fast} {
     file delete -force $base

@@ -4,19 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root benches model_fit.tcl]
 
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] == 1}
-}
-
-proc value {script} {
-    if {[catch {uplevel 1 $script} result]} { return "" }
-    return $result
-}
-
-proc close_to {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
-}
-
 proc field {result name} {
     if {![dict exists $result $name]} { return "" }
     return [dict get $result $name]

@@ -4,20 +4,6 @@
 source [file join [file dirname [info script]] common.tcl]
 source [file join $root benches spectrum.tcl]
 
-proc fails {script} {
-    expr {[catch {uplevel 1 $script}] == 1}
-}
-
-# what a script returns, or an empty string where it fails
-proc value {script} {
-    if {[catch {uplevel 1 $script} result]} { return "" }
-    return $result
-}
-
-proc close_to {value expected tolerance} {
-    expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}
-}
-
 # points samples of amplitude sin(2 pi cycles k / points + phase), plus
 # tones given as {bin amplitude}, plus an offset
 proc record {points cycles amplitude {tones {}} {offset 0.0}} {
